@@ -9,32 +9,32 @@ XI2N pdbuf pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 
 * reference diode, connected in power-down too
 XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [ref_n] 10 uA unit
-XSWREF IBIAS pdb vtn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ [switch_n] passes the mirror gate
+XSWREF IBIAS pdb vtn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ [switch_n] passes the mirror gate
 XOFFTN vtn pdbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ [switch_n]
 
 * PMOS references
 XSKP vbp vtn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [ref_n]
-XDP vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ [src_p_unit] density of the summing sources
+XDP vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ [src_p_unit] density of the summing sources
 XSKT vtp vtn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [ref_n]
-XDT vtp vtp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ [tail_p_unit] density of the P tail
+XDT vtp vtp VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ [tail_p_unit] density of the P tail
 XOFFBP vbp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ [switch_p]
 XOFFTP vtp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ [switch_p]
 
 * cascode gates, low-voltage style
 XSKC vbpc vtn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [ref_n]
-XDPC vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ [casc_p_diode] narrow, so the source keeps its Vsd,sat
-XSRC vbnc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ [src_p_unit]
-XDNC vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ [casc_n_diode] narrow, so the mirror keeps its Vds,sat
+XDPC vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 w=1.82 l=0.5 ad=0.5278 as=0.5278 pd=4.22 ps=4.22 $ [casc_p_diode] narrow, so the source keeps its Vsd,sat
+XSRC vbnc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ [src_p_unit]
+XDNC vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.91 l=2 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ [casc_n_diode] narrow, so the mirror keeps its Vds,sat
 XOFFPC vbpc pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ [switch_p]
 XOFFNC vbnc pdbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ [switch_n]
 
 * class-AB stacks
-XSP1 sp sp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [stack_p1] output density
-XSP2 vabp vabp sp sp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ [stack_p2] class-AB density, own well
+XSP1 sp sp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ [stack_p1] output density
+XSP2 vabp vabp sp sp sky130_fd_pr__pfet_01v8_lvt w=3.16 l=0.35 nf=2 ad=0.4582 as=0.9164 pd=3.74 ps=7.48 $ [stack_p2] class-AB density, own well
 XSKAB vabp vtn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [ref_n]
-XSN1 sn sn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ [stack_n1] output density
-XSN2 vabn vabn sn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ [stack_n2] class-AB density
-XSRAB vabn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ [src_p_unit]
+XSN1 sn sn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ [stack_n1] output density
+XSN2 vabn vabn sn VSS sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.35 ad=0.7627 as=0.7627 pd=5.84 ps=5.84 $ [stack_n2] class-AB density
+XSRAB vabn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ [src_p_unit]
 XOFFAP vabp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ [switch_p]
 XOFFAN vabn pdbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ [switch_n]
 .ends pr_bias

@@ -2,13 +2,13 @@
 .subckt pr_output gp gn OUT pdbuf pdb VDD VSS
 
 XMP OUT gp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ [out_p] 16 stack units
-XMN OUT gn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ [out_n] 16 stack units
+XMN OUT gn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ [out_n] 16 stack units
 
 * Miller compensation, bottom plate on the resistor side
-XRZP OUT cp VSS sky130_fd_pr__res_high_po w=1.41 l=3 $ [rz]
-XCCP gp cp sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ [cc]
-XRZN OUT cn VSS sky130_fd_pr__res_high_po w=1.41 l=3 $ [rz]
-XCCN gn cn sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ [cc]
+XRZP OUT cp VSS sky130_fd_pr__res_high_po w=1.41 l=7.57 $ [rz]
+XCCP gp cp sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ [cc]
+XRZN OUT cn VSS sky130_fd_pr__res_high_po w=1.41 l=7.57 $ [rz]
+XCCN gn cn sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ [cc]
 
 * power-down clamps
 XCLP gp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ [clamp_p]

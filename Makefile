@@ -1,0 +1,46 @@
+# poprail: sizing, benches at tt, tests and sign-off
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/poprail.toml
+BENCHES := ac settle cmr mc iq wake
+CORNER ?= tt
+LUT_STAMP := build/lut/.stamp
+
+.PHONY: all lut size size-check benches table test pytest signoff crossings clean
+
+all: size benches table
+
+$(LUT_STAMP): sizing/lut.py
+	$(PYTHON) sizing/lut.py
+	touch $@
+
+lut: $(LUT_STAMP)
+
+size: $(LUT_STAMP)
+	$(PYTHON) sizing/size.py
+
+size-check: $(LUT_STAMP)
+	$(PYTHON) sizing/size.py --check
+
+benches:
+	@mkdir -p build/tt
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) > build/tt/$$bench.log 2>&1 || { cat build/tt/$$bench.log; exit 1; }; \
+	done
+
+table:
+	@$(PYTHON) -m poprail.table build/tt/*.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+	done
+
+test: pytest size-check signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,110 @@
+"""Post script for the settling bench: python3 -m poprail.settle_post [settle.raw | folder]
+
+Reads settle.raw ($SIGNOFF_DIR, else the current folder, unless a path is given) with
+`time`, `v(vsrc)` (the step source) and `v(out)`; the source makes one rising and one
+falling step. Per edge: t0 = the source's midpoint crossing; final = time-weighted mean of
+v(out) over the last 10 ns before the next edge starts (the source leaves its level by 1 %
+of its swing) or the end of the record; band = 0.05 % of the source swing. An edge counts as
+settled only if v(out) stays in the band over that whole 10 ns window and the window's mean
+differs from the mean of the 10 ns before it by no more than the band (no slow drift); so
+each segment must run at least 20 ns past its edge, and the record must hold 10 ns before the
+first edge (out's level there is the first edge's initial value for the overshoot).
+Prints rise_ns, fall_ns, worst_ns, overshoot_pct (the larger edge's).
+
+Every vector typed `current` whose name starts with `i(` or `@` (e.g. `i(vcas)`,
+`i(@m.xamp.xm5[id])`) also gives `<short>_min_ua = <least value over the record, uA>`;
+<short> is the name without `i(...)`, lower case, runs of other characters than a-z 0-9 as
+`_` (`vcas`, `m_xamp_xm5_id`); a clash gets `_2`, `_3`.
+Exits 1 with a message on stderr, printing nothing, when anything cannot be measured.
+"""
+import re
+import sys
+
+import numpy as np
+
+from .measure import (find_edges, overshoot_pct, post_main, settling_time, vector,
+                      window_mean, worst)
+
+WINDOW = 10e-9      # final value: mean over the last 10 ns of a segment
+BAND_FRAC = 5e-4    # 0.05 % of the step
+LEVEL_FRAC = 0.01   # the source has left its level once it moved 1 % of its swing
+
+
+def _edge_start(t, v, t_mid, level, tol):
+    """Last sample time before t_mid at which v is still within tol of level."""
+    ok = np.flatnonzero((t < t_mid) & (np.abs(v - level) <= tol))
+    if ok.size == 0:
+        raise ValueError(f"the source is never at its level {level:.4g} V before the edge "
+                         f"at {t_mid * 1e9:.4g} ns")
+    return t[ok[-1]]
+
+
+def measure(plot):
+    """Figures of one settle plot as a list of (name, value) in print order."""
+    t, src, out = (vector(plot, n) for n in ("time", "v(vsrc)", "v(out)"))
+    if plot["complex"]:
+        raise ValueError("settle.raw holds a complex plot, not a transient")
+    edges = find_edges(t, src)
+    kinds = sorted(d for _, d in edges)
+    if kinds != [-1, 1]:
+        raise ValueError(f"want exactly one rising and one falling source edge, found "
+                         f"{kinds.count(1)} rising and {kinds.count(-1)} falling")
+    lo, hi = float(src.min()), float(src.max())
+    band, tol = BAND_FRAC * (hi - lo), LEVEL_FRAC * (hi - lo)
+    starts = [_edge_start(t, src, tm, lo if d > 0 else hi, tol) for tm, d in edges]
+    ends = starts[1:] + [t[-1]]
+    if starts[0] - WINDOW < t[0]:
+        raise ValueError(f"need {WINDOW * 1e9:g} ns of record before the first edge")
+    initial = window_mean(t, out, starts[0] - WINDOW, starts[0])
+    settle, over = {}, {}
+    for (t0, d), end in zip(edges, ends):
+        name = "rise" if d > 0 else "fall"
+        if end - 2 * WINDOW <= t0:
+            raise ValueError(f"{name}: segment shorter than {2 * WINDOW * 1e9:g} ns")
+        final = window_mean(t, out, end - WINDOW, end)
+        before = window_mean(t, out, end - 2 * WINDOW, end - WINDOW)
+        seg = t <= end
+        try:
+            ts = settling_time(t[seg], out[seg], t0, band, final)
+        except ValueError as e:
+            raise ValueError(f"{name}: {e}") from None
+        if t0 + ts > end - WINDOW or abs(final - before) > band:
+            raise ValueError(f"{name}: not settled inside its segment (out still moves in "
+                             f"the last {2 * WINDOW * 1e9:g} ns before "
+                             f"{end * 1e9:.4g} ns)")
+        settle[name] = ts * 1e9
+        over[name] = overshoot_pct(t[seg], out[seg], t0, initial, final)
+        initial = final
+    figs = [("rise_ns", settle["rise"]), ("fall_ns", settle["fall"]),
+            ("worst_ns", worst(settle)[1]), ("overshoot_pct", worst(over)[1])]
+    return figs + currents(plot)
+
+
+def currents(plot):
+    """(<short>_min_ua, least value in uA) for the current vectors named i(...) or @..."""
+    figs, seen = [], set()
+    for n, typ in zip(plot["names"], plot["types"]):
+        low = n.lower()
+        if typ.lower() != "current" or not low.startswith(("i(", "@")):
+            continue
+        if low.startswith("i(") and low.endswith(")"):
+            low = low[2:-1]
+        short = re.sub(r"[^a-z0-9]+", "_", low).strip("_") or "i"
+        key, k = short, 1
+        while key in seen:
+            k += 1
+            key = f"{short}_{k}"
+        seen.add(key)
+        v = plot["data"][n]
+        if not np.all(np.isfinite(v)):
+            raise ValueError(f"current vector {n!r} holds NaN or infinity")
+        figs.append((f"{key}_min_ua", float(np.min(v)) * 1e6))
+    return figs
+
+
+def main(argv=None):
+    return post_main("settle_post", "settle.raw", ("time", "v(vsrc)", "v(out)"), measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+"""Settling-budget sizing of poprail, from the gm/ID tables of sizing/lut.py.
+
+Works the eight steps of the 2.5 V two-stage design's procedure on this topology, prints each,
+and writes W, L and finger counts into the tagged device lines of spice/*.spice.
+"""
+
+import argparse
+import difflib
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lut  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+SPICE = ROOT / "spice"
+
+# specification
+SETTLE_AIM = 100e-9          # the stretch row; the binding limit is 150 ns
+STEP = 0.5
+EPS = 5e-4
+CL = 5e-12
+RL = 100e3
+UNIT = 10e-6                 # bench current into IBIAS
+
+# rules carried over from the 2.5 V design
+VEFF = 0.1
+GBW_MARGIN = 1.5
+P2_PER_GBW = 2.5
+CC_PER_CX = 5.0
+SUMMING_PER_TAILS = 1.2
+TOP_HEADROOM = 0.05
+SWING_VDSAT = 0.1
+CASCODE_MARGIN = 0.1
+# pfet_01v8_lvt at 0.35 um has an intrinsic gain near 16, and its threshold falls to 0.06 V at ff, 85 C
+OUT_P_MIN_LENGTH = 0.5
+
+# departures from the 2.5 V design, each printed with its reason
+DEPARTURES = {
+    "pair_p_gm_id": (16.0, "the P pair stays in moderate inversion: weak inversion at 22 uA "
+                           "would need more than 300 um of pfet_01v8_lvt"),
+    "both_pairs": (2.0, "both pairs conduct at mid-supply, so p2 is placed against twice the "
+                        "one-pair GBW"),
+    "equal_cc": (True, "both Cc take 5 times the larger gate capacitance (gp's), so gp and gn "
+                       "slew together through the floating control"),
+    "rz_moved": (1.8, "Rz moved from 1/gm toward the zero near p2, and then to 1.8 times that "
+                      "estimate, where the loop-gain probe shows the best phase margin at "
+                      "ff, 85 C (the two Miller paths share OUT, so the one-path formula "
+                      "undercounts)"),
+    "swing_vdsat": (0.12, "the Vdsat bound of Mp is taken at 0.12 V, not 0.1 V, where the "
+                          "top-branch headroom at ff, 85 C needs the density; the cmr bench "
+                          "holds the gain at 0.15 V from each rail"),
+    "long_mirrors": (True, "the summing sources and the bottom mirror are long devices, because "
+                           "their gm is several times the pair's and their mismatch dominates "
+                           "the offset"),
+}
+
+# design choices: flavour, L (um), gm/ID at tt
+FINGER = lut.WIDTH
+CORNER = "tt"
+VDD = 1.8
+SLOW, FAST = "ss_1v70_m40", "ff_1v95_85"
+CHOICES = {
+    "ref_n": ("nfet_01v8", 1.0, 15.0),
+    "src_p_unit": ("pfet_01v8", 1.0, 15.0),
+    "casc_p": ("pfet_01v8", 0.5, 16.0),
+    "pair_n": ("nfet_01v8_lvt", 1.0, 20.0),
+    "pair_p": ("pfet_01v8_lvt", 0.5, DEPARTURES["pair_p_gm_id"][0]),
+    "mirror_n": ("nfet_01v8_lvt", 2.0, 10.0),
+    "casc_n": ("nfet_01v8", 0.5, 17.0),
+    "casc_p_diode": ("pfet_01v8", 0.5, None),
+    "casc_n_diode": ("nfet_01v8", 2.0, None),
+    "ab_p": ("pfet_01v8_lvt", 0.35, 8.0),
+    "ab_n": ("nfet_01v8_lvt", 0.35, 16.0),
+    "out_p": ("pfet_01v8_lvt", None, None),
+    "out_n": ("nfet_01v8_lvt", 0.35, 16.0),
+}
+FIXED = {
+    "logic_p": ("pfet_01v8", 1.0, 0.15),
+    "logic_n": ("nfet_01v8", 0.5, 0.15),
+    "switch_p": ("pfet_01v8", 1.0, 0.15),
+    "switch_n": ("nfet_01v8", 0.5, 0.15),
+    "clamp_p": ("pfet_01v8", 2.0, 0.15),
+    "clamp_n": ("nfet_01v8", 1.0, 0.15),
+}
+
+# kit passives (sky130_fd_pr__res_high_po and cap_mim_m3_1 model cards)
+RZ_WIDTH = 1.41
+RES_HEAD = 345.8312
+RES_SHEET = 325.0
+RES_DL = 0.247
+MIM_DENSITY = 2e-15
+
+tables = {}
+
+
+def table(flavour, corner=CORNER):
+    if (flavour, corner) not in tables:
+        tables[flavour, corner] = lut.load(flavour, corner)
+    return tables[flavour, corner]
+
+
+def at(flavour, L, quantity, corner=CORNER, **point):
+    return lut.lookup(table(flavour, corner), quantity, L, **point)
+
+
+def density(flavour, L, gm_id, vds, vsb=0.0, corner=CORNER):
+    return at(flavour, L, "id_w", corner, gm_id=gm_id, vds=vds, vsb=vsb)
+
+
+def diode_vgs(flavour, L, id_w, vsb=0.0, corner=CORNER):
+    vgs = 0.6
+    for _ in range(8):
+        vgs = lut.vgs_for_density(table(flavour, corner), L, id_w=id_w, vds=vgs, vsb=vsb)
+    return vgs
+
+
+def vgs_where(flavour, L, quantity, target, corner, vds, vsb=0.0):
+    low, high = 0.05, 1.9
+    for _ in range(40):
+        mid = (low + high) / 2
+        if at(flavour, L, quantity, corner, vgs=mid, vds=vds, vsb=vsb) < target:
+            low = mid
+        else:
+            high = mid
+    return (low + high) / 2
+
+
+def swing_vgs(flavour, L, bound):
+    return vgs_where(flavour, L, "vdsat", bound, SLOW, vds=0.85)
+
+
+def source_vsd(corner):
+    """Vsd of a summing source as vbpc sets it: its Vdsat plus the cascode margin."""
+    f, l, g = CHOICES["src_p_unit"]
+    unit = density(f, l, g, vds=1.0)
+    vgs = diode_vgs(f, l, unit, corner=corner)
+    return at(f, l, "vdsat", corner, vgs=vgs, vds=0.2) + CASCODE_MARGIN
+
+
+def fingers(width):
+    return max(1, round(width / FINGER))
+
+
+def width(current, dens, even=False):
+    count = fingers(current / dens)
+    if even:
+        count += count % 2
+    return round(count * FINGER, 2)
+
+
+def say(step, text):
+    print(f"step {step}: {text}")
+
+
+def procedure():
+    s = {}
+
+    # 1: split the settling time into slewing and linear settling
+    n_slew = (STEP - VEFF) / VEFF
+    n_lin = math.log(VEFF / (EPS * STEP))
+    tau = SETTLE_AIM / (n_slew + n_lin)
+    say(1, f"t = tau ({n_slew:.1f} + {n_lin:.1f}), slewing {n_slew / (n_slew + n_lin):.0%}; "
+           f"tau = {tau * 1e9:.1f} ns for {SETTLE_AIM * 1e9:.0f} ns")
+
+    # 2: GBW of one pair with 1.5 margin
+    gbw_one = GBW_MARGIN / (2 * math.pi * tau)
+    gbw_both = DEPARTURES["both_pairs"][0] * gbw_one
+    say(2, f"GBW one pair >= {gbw_one / 1e6:.1f} MHz, both pairs {gbw_both / 1e6:.1f} MHz")
+
+    # 4: output density, bounded from both sides
+    flavour_p = CHOICES["out_p"][0]
+    flavour_n, l_n, gm_id_n = CHOICES["out_n"]
+    f, l_src, g = CHOICES["src_p_unit"]
+    unit_p = density(f, l_src, g, vds=1.0)
+    vsd_src = source_vsd(FAST)
+    f, l_casc, g = CHOICES["casc_p"]
+    vgs_casc = lut.vgs_for_density(table(f, FAST), l_casc, id_w=density(f, l_casc, g, vds=0.4, vsb=0.2),
+                                   vds=0.2, vsb=vsd_src)
+    vdsat_casc = at(f, l_casc, "vdsat", FAST, vgs=vgs_casc, vds=0.2, vsb=vsd_src)
+    top = vsd_src + vdsat_casc + TOP_HEADROOM
+    say(4, f"top branch at ff, 85 C: source {vsd_src:.3f} V + cascode Vdsat {vdsat_casc:.3f} V "
+           f"+ {TOP_HEADROOM} V = {top:.3f} V")
+    # The stack diode carries one fixed unit at every corner. The loop copies its Vsg to Mp,
+    # shifted by the class-AB device, whose Vds (gp - gn) is far above its diode twin's.
+    relaxed = DEPARTURES["swing_vdsat"][0]
+    f, l_ab, g = CHOICES["ab_p"]
+    dens_ab = density(f, l_ab, g, vds=0.6)
+
+    def shift(corner, vds):
+        return (diode_vgs(f, l_ab, dens_ab, corner=corner)
+                - lut.vgs_for_density(table(f, corner), l_ab, id_w=dens_ab, vds=vds))
+
+    shift_fast = shift(FAST, 1.95 - top - 0.55)
+    shift_slow = shift(SLOW, 0.35)
+    say(4, f"class-AB shift of the P loop: {shift_fast * 1e3:+.0f} mV at ff, 85 C, "
+           f"{shift_slow * 1e3:+.0f} mV at ss, -40 C")
+    for l_p in [length for length in table(flavour_p).length if length >= OUT_P_MIN_LENGTH]:
+        vgs = top - shift_fast
+        sparsest = lut.lookup(table(flavour_p, FAST), "id_w", l_p, vgs=vgs, vds=vgs)
+        densest = {}
+        for bound in (SWING_VDSAT, relaxed):
+            vgs = swing_vgs(flavour_p, l_p, bound) - shift_slow
+            densest[bound] = lut.lookup(table(flavour_p, SLOW), "id_w", l_p, vgs=vgs, vds=vgs)
+        say(4, f"Mp L = {l_p:g} um, stack diode density: Vsg >= {top:.3f} V at ff, 85 C above "
+               f"{sparsest * 1e6:.2f} uA/um; Vdsat of Mp at ss, -40 C <= {SWING_VDSAT} V below "
+               f"{densest[SWING_VDSAT] * 1e6:.2f} uA/um, <= {relaxed} V below "
+               f"{densest[relaxed] * 1e6:.2f} uA/um")
+        if sparsest <= densest[relaxed]:
+            break
+    else:
+        raise SystemExit("step 4: no tabulated length of Mp meets both bounds")
+    bound = SWING_VDSAT if sparsest <= densest[SWING_VDSAT] else relaxed
+    if bound != SWING_VDSAT:
+        say(4, DEPARTURES["swing_vdsat"][1])
+    diode_p = math.sqrt(sparsest * densest[bound])
+    vsg_p = diode_vgs(flavour_p, l_p, diode_p)
+    vsg_mp = vsg_p + shift(CORNER, VDD - 1.1)
+    dens_p = lut.lookup(table(flavour_p), "id_w", l_p, vgs=vsg_mp, vds=VDD / 2)
+    gm_id_p = at(flavour_p, l_p, "gm_id", vgs=vsg_mp, vds=VDD / 2)
+    say(4, f"stack diode at {diode_p * 1e6:.2f} uA/um, Vsg {vsg_p:.3f} V; Mp at "
+           f"{dens_p * 1e6:.2f} uA/um, gm/ID {gm_id_p:.1f} at tt")
+    dens_n = density(flavour_n, l_n, gm_id_n, vds=VDD / 2)
+    vgs_n = lut.vgs_for(table(flavour_n), l_n, gm_id=gm_id_n, vds=VDD / 2)
+    cgg_p = at(flavour_p, l_p, "cgg", gm_id=gm_id_p, vds=VDD / 2) / FINGER / dens_p
+    cgg_n = at(flavour_n, l_n, "cgg", gm_id=gm_id_n, vds=VDD / 2) / FINGER / dens_n
+
+    # 3 and 5: p2 sets gm of Mp plus Mn; Cc near 5 Cx, iterated together
+    iq = 150e-6
+    for _ in range(20):
+        cx = max(cgg_p, cgg_n) * iq
+        cc = CC_PER_CX * cx
+        c_out = CL * (1 + cx / cc) + cx
+        gm_out = 2 * math.pi * P2_PER_GBW * gbw_both * c_out
+        iq = gm_out / (gm_id_p + gm_id_n)
+    units_out = round(iq / UNIT)
+    iq = units_out * UNIT
+    say(3, f"p2 >= {P2_PER_GBW} GBW = {P2_PER_GBW * gbw_both / 1e6:.0f} MHz: gm of Mp + Mn "
+           f"{gm_out * 1e3:.2f} mS, Iq {iq * 1e6:.0f} uA ({units_out} units)")
+    s["out_p"] = (flavour_p, width(iq, dens_p), l_p)
+    s["out_n"] = (flavour_n, width(iq, dens_n), l_n)
+    cx_p = cgg_p * s["out_p"][1] * dens_p
+    cx_n = cgg_n * s["out_n"][1] * dens_n
+    cc = CC_PER_CX * max(cx_p, cx_n)
+    say(5, f"Cx {cx_p * 1e15:.0f} fF (gp), {cx_n * 1e15:.0f} fF (gn); Cc {cc * 1e12:.2f} pF each, "
+           f"{2 * cc / CL:.2f} CL in total")
+
+    # 6: gm of one pair from the GBW and both Cc
+    gm_pair = 2 * math.pi * gbw_one * 2 * cc
+    i_tail = 2 * gm_pair / CHOICES["pair_n"][2]
+    tail_units = math.ceil(2 * i_tail / UNIT) / 2
+    i_tail = tail_units * UNIT
+    say(6, f"gm of one pair {gm_pair * 1e6:.0f} uS, tails {i_tail * 1e6:.0f} uA ({tail_units} units)")
+    f, l, g = CHOICES["pair_n"]
+    s["pair_n"] = (f, width(i_tail / 2, density(f, l, g, vds=1.2, vsb=0.35)), l)
+    f, l, g = CHOICES["pair_p"]
+    s["pair_p"] = (f, width(i_tail / 2, density(f, l, g, vds=1.2)), l)
+    gm_p = g * i_tail / 2
+    say(6, f"P pair at gm/ID {g:g}: one-pair GBW {gm_p / (2 * math.pi * 2 * cc) / 1e6:.1f} MHz")
+
+    # 7: summing sources
+    units_sum = round(SUMMING_PER_TAILS * 2 * tail_units, 1)
+    i_sum = units_sum * UNIT
+    say(7, f"summing sources {i_sum * 1e6:.0f} uA ({units_sum:g} units); "
+           f"slew {2 * i_tail / (2 * cc) / 1e6:.1f} V/us with both pairs, "
+           f"{i_tail / (2 * cc) / 1e6:.1f} V/us with one")
+
+    # bias units and mirrors
+    f, l, g = CHOICES["ref_n"]
+    # units in an even number of fingers, so half units mirror exactly
+    s["ref_n"] = (f, width(UNIT, density(f, l, g, vds=0.7), even=True), l)
+    s["tail_n"] = (f, round(tail_units * s["ref_n"][1], 2), l)
+    f, l, g = CHOICES["src_p_unit"]
+    s["src_p_unit"] = (f, width(UNIT, unit_p, even=True), l)
+    s["tail_p_unit"] = s["src_p_unit"]
+    s["tail_p"] = (f, round(tail_units * s["src_p_unit"][1], 2), l)
+    s["src_p"] = (f, round(units_sum * s["src_p_unit"][1], 2), l)
+    i_branch = i_sum - i_tail / 2
+    f, l, g = CHOICES["casc_p"]
+    s["casc_p"] = (f, width(i_branch, density(f, l, g, vds=0.4, vsb=0.2)), l)
+    f, l, g = CHOICES["mirror_n"]
+    s["mirror_n"] = (f, width(i_sum, density(f, l, g, vds=0.25)), l)
+    f, l, g = CHOICES["casc_n"]
+    s["casc_n"] = (f, width(i_branch, density(f, l, g, vds=0.4, vsb=0.25)), l)
+
+    # cascode gates: each diode puts its source or mirror a margin above Vdsat
+    vsd_src = source_vsd(CORNER)
+    f, l = s["casc_p"][0], s["casc_p"][2]
+    vsg_casc = lut.vgs_for_density(table(f), l, id_w=i_branch / s["casc_p"][1], vds=0.4,
+                                   vsb=vsd_src)
+    f, l = CHOICES["casc_p_diode"][:2]
+    s["casc_p_diode"] = (f, diode_width(f, l, vsd_src + vsg_casc), l)
+    f, l = s["mirror_n"][0], s["mirror_n"][2]
+    mirror_vgs = lut.vgs_for_density(table(f), l, id_w=i_sum / s["mirror_n"][1], vds=0.3)
+    vds_mirror = at(f, l, "vdsat", vgs=mirror_vgs, vds=0.3) + CASCODE_MARGIN
+    f, l = s["casc_n"][0], s["casc_n"][2]
+    vgs_casc = lut.vgs_for_density(table(f), l, id_w=i_branch / s["casc_n"][1], vds=0.4,
+                                   vsb=vds_mirror)
+    f, l = CHOICES["casc_n_diode"][:2]
+    s["casc_n_diode"] = (f, diode_width(f, l, vds_mirror + vgs_casc), l)
+    say("bias", f"vbpc puts the summing sources at {vsd_src:.3f} V, vbnc the mirror at "
+                f"{vds_mirror:.3f} V")
+
+    # class-AB pair and the stacks of its translinear loops
+    i_float = (i_sum - i_tail / 2) / 2
+    for tag in ("ab_p", "ab_n"):
+        f, l, g = CHOICES[tag]
+        s[tag] = (f, width(i_float, density(f, l, g, vds=0.6)), l)
+    ab_units = i_float / UNIT
+    s["stack_p1"] = (flavour_p, diode_width(flavour_p, l_p, vsg_p), l_p)
+    s["stack_n1"] = (flavour_n, diode_width(flavour_n, l_n, vgs_n), l_n)
+    s["stack_p2"] = (s["ab_p"][0], round(s["ab_p"][1] / ab_units, 2), s["ab_p"][2])
+    s["stack_n2"] = (s["ab_n"][0], round(s["ab_n"][1] / ab_units, 2), s["ab_n"][2])
+    say("loop", f"class-AB pair {i_float * 1e6:.1f} uA a side ({ab_units:.2f} units); output "
+                f"stacks {units_out} units")
+
+    # 8: Rz at 1/gm, then moved to put the zero near p2
+    gm_mp = gm_id_p * iq
+    gm_mn = gm_id_n * iq
+    rz_first = 1 / (gm_mp + gm_mn)
+    rz_zero = (1 + (CL + max(cx_p, cx_n)) / cc) / (gm_mp + gm_mn)
+    rz = DEPARTURES["rz_moved"][0] * rz_zero
+    say(8, f"Rz at 1/gm {rz_first:.0f} ohm (Mp alone {1 / gm_mp:.0f}, Mn alone {1 / gm_mn:.0f}); "
+           f"zero near p2 at {rz_zero:.0f} ohm; taken at {rz:.0f} ohm")
+    s["rz"] = ("res_high_po", RZ_WIDTH, resistor_length(rz))
+    side = math.sqrt(cc / MIM_DENSITY)
+    s["cc"] = ("cap_mim_m3_1", round(side, 1), round(side, 1))
+
+    for tag, (f, w, l) in FIXED.items():
+        s[tag] = (f, w, l)
+
+    print("departures from the 2.5 V design:")
+    for name, (value, reason) in DEPARTURES.items():
+        print(f"  {name}: {reason}")
+    return s
+
+
+def diode_width(flavour, L, vgs):
+    dens = lut.lookup(table(flavour), "id_w", L, vgs=vgs, vds=vgs)
+    return round(UNIT / dens, 2) if UNIT / dens < FINGER else width(UNIT, dens)
+
+
+def resistor_length(ohms):
+    weff = RZ_WIDTH - 0.001
+    body = ohms - RES_HEAD / (weff + 0.1558)
+    return round(body * weff / RES_SHEET - RES_DL, 2)
+
+
+def diffusion(w, nf, length=0.29):
+    wf = w / nf
+    drains = nf // 2 if nf % 2 == 0 else (nf + 1) // 2
+    sources = nf // 2 + 1 if nf % 2 == 0 else (nf + 1) // 2
+    return [(round(k * wf * length, 4), round(k * 2 * (wf + length), 4)) for k in (drains, sources)]
+
+
+def device_fields(kind, w, l):
+    if kind in ("res_high_po", "cap_mim_m3_1"):
+        return f"w={w:g} l={l:g}"
+    nf = fingers(w)
+    (ad, pd), (as_, ps) = diffusion(w, nf)
+    text = f"w={w:g} l={l:g}"
+    if nf > 1:
+        text += f" nf={nf}"
+    return text + f" ad={ad:g} as={as_:g} pd={pd:g} ps={ps:g}"
+
+
+DEVICE = re.compile(r"^(X\S+(?:\s+\S+)+?\s+sky130_fd_pr__(\S+))((?:\s+\w+=\S+)+)(\s+\$ \[(\w+)\].*)$")
+
+
+def rewrite(text, sizes):
+    out = []
+    for line in text.splitlines(keepends=True):
+        m = DEVICE.match(line.rstrip("\n"))
+        if m:
+            head, kind, _, tail, tag = m.groups()
+            if tag not in sizes:
+                raise SystemExit(f"no sizing rule for tag [{tag}]")
+            flavour, w, l = sizes[tag]
+            if flavour != kind:
+                raise SystemExit(f"[{tag}] is sized as {flavour} but the netlist has {kind}")
+            line = f"{head} {device_fields(kind, w, l)}{tail}\n"
+        out.append(line)
+    return "".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--check", action="store_true",
+                        help="write nothing; fail when spice/ differs from the procedure")
+    args = parser.parse_args(argv)
+    sizes = procedure()
+    differ = []
+    for path in sorted(SPICE.glob("pr_*.spice")):
+        old = path.read_text()
+        new = rewrite(old, sizes)
+        if new != old:
+            differ.append(path)
+            if args.check:
+                sys.stdout.writelines(difflib.unified_diff(
+                    old.splitlines(True), new.splitlines(True), str(path), "size.py"))
+            else:
+                path.write_text(new)
+    if args.check and differ:
+        print(f"size-check: {len(differ)} netlist(s) differ from size.py", file=sys.stderr)
+        return 1
+    if not args.check:
+        print(f"wrote {len(differ)} netlist(s)" if differ else "netlists already up to date")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
