@@ -3,10 +3,11 @@
 Reads wake.raw ($SIGNOFF_DIR, else the current folder, unless a path is given) with `time`,
 `v(pd)`, `v(out)`, `v(inp)`. PD starts high and falls once (a swing of at least 0.5 V).
 Prints settle_us: from PD's falling midpoint to the last time |v(out) - final| > 250 uV,
-final = mean of the last 20 samples of v(out). Fails (exit 1, nothing printed) unless
-v(out) is below 0.1 V where PD starts to fall (the amplifier was off) and the final v(out)
-is within 10 mV of the final v(inp) (mean of its last 20 samples: the amplifier woke and
-follows its input).
+final = mean of the last 20 samples of v(out), and vout_pd_v, v(out) where PD starts to fall.
+Fails (exit 1, nothing printed) unless v(out) there lies at least 0.25 V below v(inp) (the
+amplifier was off: only the load and the output devices' leakage hold OUT) and the final
+v(out) is within 10 mV of the final v(inp) (mean of its last 20 samples: the amplifier woke
+and follows its input).
 """
 import sys
 
@@ -15,7 +16,7 @@ import numpy as np
 from .measure import find_edges, post_main, settling_time, vector
 
 BAND = 250e-6       # V
-OFF_MAX = 0.1       # V, OUT in power-down (100 kohm load to 0 V)
+OFF_MARGIN = 0.25   # V, OUT below INP in power-down; the lvt output PMOS leaks at ff, 85 C
 FOLLOW_TOL = 10e-3  # V, |final OUT - final INP|
 LAST = 20           # samples averaged for the final values
 LEVEL_FRAC = 0.01   # PD has started to fall once it dropped 1 % of its swing
@@ -40,16 +41,16 @@ def measure(plot):
     high = np.flatnonzero((t < t_pd) & (pd >= hi - LEVEL_FRAC * (hi - lo)))
     if high.size == 0:
         raise ValueError("PD is never at its high level before it falls")
-    off = float(out[high[-1]])
-    if not off < OFF_MAX:
+    off, off_inp = float(out[high[-1]]), float(inp[high[-1]])
+    if not off < off_inp - OFF_MARGIN:
         raise ValueError(f"v(out) = {off:.4g} V just before PD falls (at "
-                         f"{t[high[-1]] * 1e6:.4g} us), not below {OFF_MAX} V: "
-                         f"the amplifier was not powered down")
+                         f"{t[high[-1]] * 1e6:.4g} us), not {OFF_MARGIN} V below v(inp) = "
+                         f"{off_inp:.4g} V: the amplifier was not powered down")
     final, final_inp = float(np.mean(out[-LAST:])), float(np.mean(inp[-LAST:]))
     if not abs(final - final_inp) <= FOLLOW_TOL:
         raise ValueError(f"final v(out) = {final:.4g} V is not within {FOLLOW_TOL * 1e3:g} mV "
                          f"of final v(inp) = {final_inp:.4g} V: the amplifier did not wake")
-    return [("settle_us", settling_time(t, out, t_pd, BAND, final) * 1e6)]
+    return [("settle_us", settling_time(t, out, t_pd, BAND, final) * 1e6), ("vout_pd_v", off)]
 
 
 def main(argv=None):

@@ -53,6 +53,8 @@ DEPARTURES = {
     "swing_vdsat": (0.12, "the Vdsat bound of Mp is taken at 0.12 V, not 0.1 V, where the "
                           "top-branch headroom at ff, 85 C needs the density; the cmr bench "
                           "holds the gain at 0.15 V from each rail"),
+    "summing_margin": (1.5, "the summing sources carry 1.5 times both tails, not 1.2: at 1.2 the "
+                            "output-side bottom cascode fell to 0.07 uA in the falling step at tt"),
     "long_mirrors": (True, "the summing sources and the bottom mirror are long devices, because "
                            "their gm is several times the pair's and their mismatch dominates "
                            "the offset"),
@@ -262,9 +264,10 @@ def procedure():
     say(6, f"P pair at gm/ID {g:g}: one-pair GBW {gm_p / (2 * math.pi * 2 * cc) / 1e6:.1f} MHz")
 
     # 7: summing sources
-    units_sum = round(SUMMING_PER_TAILS * 2 * tail_units, 1)
+    units_sum = round(DEPARTURES["summing_margin"][0] * 2 * tail_units, 1)
     i_sum = units_sum * UNIT
-    say(7, f"summing sources {i_sum * 1e6:.0f} uA ({units_sum:g} units); "
+    say(7, f"summing sources at least {SUMMING_PER_TAILS} times both tails, taken at "
+           f"{DEPARTURES['summing_margin'][0]}: {i_sum * 1e6:.0f} uA ({units_sum:g} units); "
            f"slew {2 * i_tail / (2 * cc) / 1e6:.1f} V/us with both pairs, "
            f"{i_tail / (2 * cc) / 1e6:.1f} V/us with one")
 

@@ -124,7 +124,8 @@ def test_wake_good(cases, capsys):
     rc, out, err = run(wake_post, case("wake_good.raw"), capsys)
     assert rc == 0, err
     f = figures(out)
-    assert list(f) == ["settle_us"]
+    assert list(f) == ["settle_us", "vout_pd_v"]
+    assert f["vout_pd_v"] == pytest.approx(0, abs=1e-9)
     assert f["settle_us"] == pytest.approx(0.2 * math.log(0.9 / 250e-6), rel=0.01)  # 1.638
 
 
@@ -138,13 +139,32 @@ def test_wake_fails_on_bad_cases(capsys, name, msg):
     assert rc != 0 and "settle_us" not in out and msg in err
 
 
-@pytest.mark.parametrize("kind", ["pd_rises", "rings"])
+def wake_variant(cases, tmp_path, t, pd, out, inp):
+    p = tmp_path / "wake.raw"
+    cases.write_raw(p, "variant", [("time", "time", t), ("v(pd)", "voltage", pd),
+                                   ("v(out)", "voltage", out), ("v(inp)", "voltage", inp)])
+    return p
+
+
+def test_wake_leaky_power_down(cases, tmp_path, capsys):
+    """Output leakage holding OUT at 0.4 V under a 0.9 V input is still off."""
+    t = np.linspace(0, 7e-6, 3001)
+    pd, out, inp = cases.wake_waves(t)
+    out = np.where(t < cases.T_PD, 0.4, out)
+    rc, stdout, err = run(wake_post, wake_variant(cases, tmp_path, t, pd, out, inp), capsys)
+    assert rc == 0, err
+    assert figures(stdout)["vout_pd_v"] == pytest.approx(0.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("kind", ["pd_rises", "rings", "half_off"])
 def test_wake_bad_variants(cases, tmp_path, capsys, kind):
     t = np.linspace(0, 7e-6, 3001)
     pd, out, inp = cases.wake_waves(t)
     msg = "never settled"
     if kind == "pd_rises":
         pd, msg = 1.8 - pd, "fall exactly once"
+    elif kind == "half_off":     # OUT only 0.2 V under INP in power-down: still driven
+        out, msg = np.where(t < cases.T_PD, cases.VIN - 0.2, out), "not powered down"
     else:
         out = out + 1e-3 * np.sin(2 * np.pi * t / 1e-7) * (t > 2e-6)
     p = tmp_path / "wake.raw"
