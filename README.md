@@ -49,6 +49,11 @@ estimated wire loads); no layout has been drawn yet. The tt column was made by `
 | power-down current (wake.idd_pd_ua) | <= 1 uA at tt | 0.11 uA | |
 | model against transistors (model.settle_err_pct) | <= 15 % at tt | not built | |
 
+Two figures outside the binding rows are worth knowing. At ff_1v95_85 the power-down current
+is 9.6 uA, most of it leakage of the lvt output PMOS into the load, and the least gain over the
+common-mode range is 52 dB with OUT at 0.15 V. The specification bounds the first at tt and the
+second at ss_1v70_m40 only, so both are recorded, not gated.
+
 The rows of the specification, the corners (tt at 1.8 V and 27 C, ss at 1.7 V and -40 C, ff at
 1.95 V and 85 C) and their limits are in signoff/poprail.limits.toml. The project's own rows
 from the design review (doc/design_review.rst) are in signoff/poprail.toml. Three of them
@@ -72,6 +77,21 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 runs the benches at the three corners, holds each figure to its limit and applies the planted
 faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. While open rows
 remain in signoff/pending, the verdict is SIGNOFF OPEN.
+
+## Blocks
+
+| block | ports (then VDD VSS) | contents |
+|---|---|---|
+| pr_bias | IBIAS PD vbnc vbp vbpc vtn vtp vabn vabp pdbuf pdb | reference diode, PMOS references, low-voltage cascode gates, the two class-AB stacks, the PD decode and the power-down switches |
+| pr_input | INP INN vtn vtp n1 n2 p1 p2 | nfet_01v8_lvt and pfet_01v8_lvt pairs with their tails; the P pair's well is on its common source |
+| pr_fold | n1 n2 p1 p2 vbp vbpc vbnc gp gn fa fb | summing sources and cascodes on top, cascoded mirror at the bottom |
+| pr_classab | gp gn fa fb vabp vabn (VSS only) | class-AB pair between the output gates and its twin in the mirror branch |
+| pr_output | gp gn OUT pdbuf pdb | Mp, Mn, Cc and Rz on each gate, power-down clamps |
+
+The ports differ from the plan in three places. The bottom mirror takes its gate from fb, so
+pr_fold needs no vbn and pr_bias gives none. The PMOS devices of pr_classab sit in wells tied
+to their sources, so the block has no VDD port. SPICE names are not case-sensitive, so the
+buffered power-down lines are called pdbuf and pdb, since a net named pd would join the PD pin.
 
 ## Layout of the repository
 
