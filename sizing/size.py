@@ -35,6 +35,7 @@ SUMMING_PER_TAILS = 1.2
 TOP_HEADROOM = 0.05
 SWING_VDSAT = 0.1
 CASCODE_MARGIN = 0.1
+PASS_PER_GM = 4.0
 # pfet_01v8_lvt at 0.35 um has an intrinsic gain near 16, and its threshold falls to 0.06 V at ff, 85 C
 OUT_P_MIN_LENGTH = 0.5
 
@@ -46,15 +47,16 @@ DEPARTURES = {
                         "one-pair GBW"),
     "equal_cc": (True, "both Cc take 5 times the larger gate capacitance (gp's), so gp and gn "
                        "slew together through the floating control"),
-    "rz_moved": (1.8, "Rz moved from 1/gm toward the zero near p2, and then to 1.8 times that "
+    "rz_moved": (2.0, "Rz moved from 1/gm toward the zero near p2, and then to 2 times that "
                       "estimate, where the loop-gain probe shows the best phase margin at "
                       "ff, 85 C (the two Miller paths share OUT, so the one-path formula "
                       "undercounts)"),
     "swing_vdsat": (0.12, "the Vdsat bound of Mp is taken at 0.12 V, not 0.1 V, where the "
                           "top-branch headroom at ff, 85 C needs the density; the cmr bench "
                           "holds the gain at 0.15 V from each rail"),
-    "summing_margin": (1.5, "the summing sources carry 1.5 times both tails, not 1.2: at 1.2 the "
-                            "output-side bottom cascode fell to 0.07 uA in the falling step at tt"),
+    "summing_margin": (2.0, "the summing sources carry 2 times both tails, not 1.2: the P pair's "
+                            "tail node discharges through the pair at the falling edge, and at "
+                            "1.2 and 1.5 the output-side bottom cascode fell to 0.07 and 0.08 uA"),
     "long_mirrors": (True, "the summing sources and the bottom mirror are long devices, because "
                            "their gm is several times the pair's and their mismatch dominates "
                            "the offset"),
@@ -275,6 +277,17 @@ def procedure():
     f, l, g = CHOICES["ref_n"]
     # units in an even number of fingers, so half units mirror exactly
     s["ref_n"] = (f, width(UNIT, density(f, l, g, vds=0.7), even=True), l)
+
+    # The pass switch and the gates of the tail line form an RC that the tail's Cgd kicks at
+    # every common-mode step; a weak switch left a 0.4 mV tail of 45 ns at ss, -40 C.
+    ref_dens = UNIT / s["ref_n"][1]
+    vgs_ref = diode_vgs(f, l, ref_dens, corner=SLOW)
+    gm_ref = at(f, l, "gm", SLOW, vgs=vgs_ref, vds=vgs_ref) / FINGER * s["ref_n"][1]
+    f_sw, l_sw = FIXED["switch_n"][0], FIXED["switch_n"][2]
+    g_on = at(f_sw, l_sw, "gds", SLOW, vgs=1.7 - vgs_ref, vds=0.05, vsb=min(vgs_ref, 0.6)) / FINGER
+    s["pass_n"] = (f_sw, round(math.ceil(PASS_PER_GM * gm_ref / g_on / 0.5) * 0.5, 2), l_sw)
+    say("bias", f"reference pass switch {s['pass_n'][1]:g} um: on-conductance at ss, -40 C "
+                f"{PASS_PER_GM} times the diode's {gm_ref * 1e6:.0f} uS")
     s["tail_n"] = (f, round(tail_units * s["ref_n"][1], 2), l)
     f, l, g = CHOICES["src_p_unit"]
     s["src_p_unit"] = (f, width(UNIT, unit_p, even=True), l)
@@ -337,7 +350,8 @@ def procedure():
 
     print("departures from the 2.5 V design:")
     for name, (value, reason) in DEPARTURES.items():
-        print(f"  {name}: {reason}")
+        if name != "swing_vdsat" or bound != SWING_VDSAT:
+            print(f"  {name}: {reason}")
     return s
 
 

@@ -9,7 +9,7 @@ XI2N pdbuf pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 
 * reference diode, connected in power-down too
 XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [ref_n] 10 uA unit
-XSWREF IBIAS pdb vtn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ [switch_n] passes the mirror gate
+XSWREF IBIAS pdb vtn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ [pass_n] passes the mirror gate
 XOFFTN vtn pdbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ [switch_n]
 
 * PMOS references
@@ -24,16 +24,16 @@ XOFFTP vtp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XSKC vbpc vtn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [ref_n]
 XDPC vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 w=1.82 l=0.5 ad=0.5278 as=0.5278 pd=4.22 ps=4.22 $ [casc_p_diode] narrow, so the source keeps its Vsd,sat
 XSRC vbnc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ [src_p_unit]
-XDNC vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.91 l=2 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ [casc_n_diode] narrow, so the mirror keeps its Vds,sat
+XDNC vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.92 l=2 ad=0.2668 as=0.2668 pd=2.42 ps=2.42 $ [casc_n_diode] narrow, so the mirror keeps its Vds,sat
 XOFFPC vbpc pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ [switch_p]
 XOFFNC vbnc pdbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ [switch_n]
 
 * class-AB stacks
 XSP1 sp sp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ [stack_p1] output density
-XSP2 vabp vabp sp sp sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36 $ [stack_p2] class-AB density, own well
+XSP2 vabp vabp sp sp sky130_fd_pr__pfet_01v8_lvt w=3.43 l=0.35 nf=2 ad=0.4974 as=0.9947 pd=4.01 ps=8.02 $ [stack_p2] class-AB density, own well
 XSKAB vabp vtn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [ref_n]
 XSN1 sn sn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ [stack_n1] output density
-XSN2 vabn vabn sn VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ [stack_n2] class-AB density
+XSN2 vabn vabn sn VSS sky130_fd_pr__nfet_01v8_lvt w=2.86 l=0.35 ad=0.8294 as=0.8294 pd=6.3 ps=6.3 $ [stack_n2] class-AB density
 XSRAB vabn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ [src_p_unit]
 XOFFAP vabp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ [switch_p]
 XOFFAN vabn pdbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ [switch_n]

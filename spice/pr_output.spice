@@ -5,9 +5,9 @@ XMP OUT gp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=64 ad=18.56 as=19.
 XMN OUT gn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ [out_n] 16 stack units
 
 * Miller compensation, bottom plate on the resistor side
-XRZP OUT cp VSS sky130_fd_pr__res_high_po w=1.41 l=7.57 $ [rz]
+XRZP OUT cp VSS sky130_fd_pr__res_high_po w=1.41 l=8.54 $ [rz]
 XCCP gp cp sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ [cc]
-XRZN OUT cn VSS sky130_fd_pr__res_high_po w=1.41 l=7.57 $ [rz]
+XRZN OUT cn VSS sky130_fd_pr__res_high_po w=1.41 l=8.54 $ [rz]
 XCCN gn cn sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ [cc]
 
 * power-down clamps

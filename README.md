@@ -36,29 +36,30 @@ estimated wire loads); no layout has been drawn yet. The tt column was made by `
 
 | row | limit | tt | worst corner |
 |---|---|---|---|
-| open-loop gain at VDD/2 (ac.gain_db) | >= 66 dB | 92.9 dB | 85.6 dB at ff_1v95_85 |
-| phase margin (ac.pm_deg) | >= 60 deg (65 stretch) | 73.0 deg | 66.9 deg at ff_1v95_85 |
-| unity-gain frequency (ac.ugf_mhz) | | 44.9 MHz | |
-| rising step, 0.05 % (settle.rise_ns) | <= 150 ns (100 stretch) | 32.6 ns | 76.5 ns at ss_1v70_m40 |
-| falling step, 0.05 % (settle.fall_ns) | <= 150 ns (100 stretch) | 32.8 ns | 86.8 ns at ss_1v70_m40 |
-| overshoot (settle.overshoot_pct) | | 0.02 % | |
-| least gain, 0.15 V to VDD - 0.15 V (cmr.gain_min_db) | >= 60 dB at ss_1v70_m40 | 71.4 dB | 77.1 dB at ss_1v70_m40 |
-| mismatch, 40 samples (mc.pass) | >= 38 of 40 at ss_1v70_m40 | 40 of 40 | 40 of 40, sigma(Vos) 2.1 mV, worst PM 73.7 deg |
-| supply current (iq.idd_ua) | <= 800 uA at tt | 574 uA | |
-| wake from PD (wake.settle_us) | <= 2 us | 0.37 us | 0.40 us at ss_1v70_m40 |
-| power-down current (wake.idd_pd_ua) | <= 1 uA at tt | 0.11 uA | |
+| open-loop gain at VDD/2 (ac.gain_db) | >= 66 dB | 90.9 dB | 83.4 dB at ff_1v95_85 |
+| phase margin (ac.pm_deg) | >= 60 deg (65 stretch) | 73.2 deg | 66.8 deg at ff_1v95_85 |
+| unity-gain frequency (ac.ugf_mhz) | | 46.7 MHz | |
+| rising step, 0.05 % (settle.rise_ns) | <= 150 ns (100 stretch) | 35.8 ns | 43.1 ns at ss_1v70_m40 |
+| falling step, 0.05 % (settle.fall_ns) | <= 150 ns (100 stretch) | 35.9 ns | 43.5 ns at ss_1v70_m40 |
+| overshoot (settle.overshoot_pct) | | 0.008 % | |
+| least gain, 0.15 V to VDD - 0.15 V (cmr.gain_min_db) | >= 60 dB at ss_1v70_m40 | 69.1 dB | 74.8 dB at ss_1v70_m40 |
+| mismatch, 40 samples (mc.pass) | >= 38 of 40 at ss_1v70_m40 | 40 of 40 | 40 of 40 at ss_1v70_m40, sigma(Vos) 2.4 mV, worst PM 73.2 deg |
+| supply current (iq.idd_ua) | <= 800 uA at tt | 653 uA | |
+| wake from PD (wake.settle_us) | <= 2 us | 0.47 us | 0.51 us at ss_1v70_m40 |
+| power-down current (wake.idd_pd_ua) | <= 1 uA at tt | 0.13 uA | |
 | model against transistors (model.settle_err_pct) | <= 15 % at tt | not built | |
 
 Two figures outside the binding rows are worth knowing. At ff_1v95_85 the power-down current
-is 9.6 uA, most of it leakage of the lvt output PMOS into the load, and the least gain over the
-common-mode range is 52 dB with OUT at 0.15 V. The specification bounds the first at tt and the
+is 11.2 uA, most of it leakage of the lvt output PMOS into the load, and the least gain over
+the common-mode range is 51 dB with OUT at 0.15 V. The specification bounds the first at tt and the
 second at ss_1v70_m40 only, so both are recorded, not gated.
 
 The rows of the specification, the corners (tt at 1.8 V and 27 C, ss at 1.7 V and -40 C, ff at
 1.95 V and 85 C) and their limits are in signoff/poprail.limits.toml. The project's own rows
-from the design review (doc/design_review.rst) are in signoff/poprail.toml. Three of them
-are missed and stand in signoff/pending with their figures, together with every part that is
-not built yet (the model, the drawn core, the datasheet, the 1.2 V variant).
+from the design review (doc/design_review.rst) are in signoff/poprail.toml. One of them,
+loop_iq at 1.6 V (below the supply range), is missed and stands in signoff/pending with its
+figure, together with every part that is not built yet (the model, the drawn core, the
+datasheet, the 1.2 V variant).
 
 ## Using it
 

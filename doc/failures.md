@@ -22,28 +22,39 @@ size.py now computes its width so that the mirror sits 0.1 V above its Vdsat.
 With a short lvt bottom mirror (L = 0.5 um) and short summing sources, four mismatch samples at
 ss_1v70_m40 spread from -6.6 to 8.9 mV, a sigma near 6 mV. Their gm is several times the
 pair's, so their threshold mismatch dominated. The summing sources went to L = 1 um and the
-mirror to L = 2 um at a lower gm/ID, and the N pair to L = 1 um. The 40 samples now give a
-sigma of 2.1 mV and a worst |Vos| of 5.3 mV.
+mirror to L = 2 um at a lower gm/ID, and the N pair to L = 1 um. The 40 samples at
+ss_1v70_m40 now give a sigma of 2.4 mV and a worst |Vos| of 6.0 mV.
 
 ## Phase margin with Rz from the zero-placement formula
 
-With Rz at the one-path estimate (1.1 kohm) the phase margin was 59.6 deg at ff_1v95_85, below
+With Rz at the one-path estimate (1.1 kohm) the phase margin is 57.9 deg at ff_1v95_85, below
 the 60 deg row. The two Miller paths share OUT, and the estimate undercounts the resistance
-needed. Rz was moved to 1.8 times the estimate (2.0 kohm), which gives 66.9 deg at ff and
-73.0 deg at tt (bench rz, `make review`).
+needed. Rz was moved to 2 times the estimate (2.2 kohm), which gives 66.8 deg at ff and
+73.2 deg at tt (bench rz, `make review`).
 
 ## Output-side bottom cascode cut off in the falling step
 
 With the summing sources at 1.2 times both tails, the output-side bottom cascode fell to
-0.07 uA in the falling step at tt. The sources were raised to 1.5 times both tails, which leaves
-about 40 uA in the static full-steering case. The cascode still drops to 4.4 uA at tt and
-0.08 uA at ss_1v70_m40 for about 2 ns after the falling edge. The P pair's tail node, held by
-the pair's capacitance, discharges through the pair and briefly lifts its current above the
-tail. This is still open (rows slew_cascodes and slew_match in signoff/pending).
+0.07 uA in the falling step at tt. At 1.5 times it still dropped to 4.4 uA at tt and 0.08 uA
+at ss_1v70_m40 for about 2 ns after the falling edge. The P pair's tail node, held by the
+pair's capacitance, discharges through the pair and briefly lifts its current above the tail.
+At 2 times both tails the least current is 30 uA at tt and 9.8 uA at ss, at a cost of 80 uA of
+supply current.
+
+## Slow tail from the reference pass switch
+
+At ss_1v70_m40 both steps took 85 to 92 ns, although the output was within 2 mV after 30 ns. A
+0.4 mV tail decayed with a time constant near 45 ns, and the two edges slewed 27 % apart. Each
+common-mode step kicks the tail-gate line through the Cgd of the N tail, and the line recovered
+through the minimum-size pass switch between IBIAS and the mirror gates (w = 0.5 um), whose
+on-resistance at ss, -40 C is tens of kohm. A 20 pF capacitor on that line in a trial run
+removed the tail, which located it. size.py now sizes the switch for an on-conductance of 4
+times the reference diode's gm (10 um). Both steps at ss settle in 43 ns and the slew rates
+agree within 7 %.
 
 ## Power-down check at ff, 85 C
 
 The wake check first required OUT below 0.1 V before PD falls. At ff_1v95_85 the lvt output
 PMOS, with its gate at VDD, leaks about 4 uA into the 100 kohm load and holds OUT at 0.41 V,
-so an amplifier that was off failed the check. The check now requires OUT to lie at least
+(0.44 V in the final design), so an amplifier that was off failed the check. The check now requires OUT to lie at least
 0.25 V below INP, which still fails an amplifier that never powers down (OUT stays at INP).
