@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Settling-budget sizing of poprail, from the gm/ID tables of sizing/lut.py.
-
-Works the eight steps of the 2.5 V two-stage design's procedure on this topology, prints each,
-and writes W, L and finger counts into the tagged device lines of spice/*.spice.
-"""
+"""Settling-budget sizing of poprail from the gm/ID tables; writes the sizes into spice/."""
 
 import argparse
 import difflib
@@ -23,7 +19,6 @@ SETTLE_AIM = 100e-9          # the stretch row; the binding limit is 150 ns
 STEP = 0.5
 EPS = 5e-4
 CL = 5e-12
-RL = 100e3
 UNIT = 10e-6                 # bench current into IBIAS
 
 # rules carried over from the 2.5 V design

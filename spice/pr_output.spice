@@ -1,12 +1,12 @@
 * poprail push-pull output with Miller compensation
 .subckt pr_output gp gn OUT pdbuf pdb VDD VSS
 
-XMP OUT gp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ [out_p] 16 stack units
-XMN OUT gn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ [out_n] 16 stack units
+XMP OUT gp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ [out_p] Iq from p2, Vsg bounded from both sides
+XMN OUT gn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ [out_n] Iq from p2
 
 * Miller compensation, bottom plate on the resistor side
-XRZP OUT cp VSS sky130_fd_pr__res_high_po w=1.41 l=8.54 $ [rz]
-XCCP gp cp sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ [cc]
+XRZP OUT cp VSS sky130_fd_pr__res_high_po w=1.41 l=8.54 $ [rz] twice the zero estimate
+XCCP gp cp sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ [cc] 5 Cx of gp
 XRZN OUT cn VSS sky130_fd_pr__res_high_po w=1.41 l=8.54 $ [rz]
 XCCN gn cn sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 $ [cc]
 
