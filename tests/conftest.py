@@ -1,5 +1,5 @@
-"""Shared helpers: the repository root on sys.path, the cases folder, the case generator
-(tests/cases/make_cases.py) as a module, and a runner for the post scripts."""
+"""Shared helpers: the repository root on sys.path, the raw-file cases written once a session
+by tests/cases/make_cases.py, the generator as a module, and a runner for the post scripts."""
 import importlib.util
 import os
 import subprocess
@@ -20,13 +20,27 @@ def _load_make_cases():
     return mod
 
 
+CASE_DIR = None
+
+
+@pytest.fixture(scope="session", autouse=True)
+def written_cases(tmp_path_factory):
+    """Writes every raw-file case, ngspice's among them, into a session folder."""
+    global CASE_DIR
+    CASE_DIR = str(tmp_path_factory.mktemp("cases"))
+    _load_make_cases().write_all(CASE_DIR)
+    return CASE_DIR
+
+
 @pytest.fixture(scope="session")
 def cases():
     return _load_make_cases()
 
 
 def case(name):
-    return os.path.join(CASES, name)
+    if CASE_DIR is None:
+        raise RuntimeError("the raw-file cases are written by the session fixture first")
+    return os.path.join(CASE_DIR, name)
 
 
 def run_module(module, *args, env_extra=None, cwd=ROOT, drop=("SIGNOFF_DIR",)):
