@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from the
-schematic at the corners named.
+Each entry is a failure met while designing, with its cause and the fix. Every figure is from
+the schematic, made by `signoff sim signoff/poprail.toml BENCH --corner CORNER` or by
+`signoff run signoff/poprail.toml` on the netlists of that stage, at the corner named.
 
 ## Top cascode in triode at ff, 85 C
 
