@@ -30,8 +30,8 @@ Vprobe out inn dc 0 ac 1
 Iprobe 0 out dc 0 ac 0
 
 * Rz at 1/gm of Mp plus Mn, and at the zero placed near p2, as size.py prints them (step 8)
-.csparam rz_gm = 215
-.csparam rz_zero = 1124
+.csparam rz_gm = 219
+.csparam rz_zero = 1265
 .control
 set num_threads=1
 save out vprobe#branch

@@ -24,9 +24,10 @@ otherwise. No layout exists yet, so nothing here is from an extracted netlist.
      - Every loop device is lvt. The second P-stack diode, the class-AB PMOS and the twin PMOS
        have their wells on their sources (spice/pr_bias.spice, spice/pr_classab.spice).
      - Rows loop_headroom and loop_iq (bench headroom) at ss_1v70_m40 with VDD at 1.6, 1.7 and
-       1.8 V. Least Vds - Vdsat 53.8 mV at 1.6 V (limit 50). Iq 170 uA at 1.7 V and 187 uA at
-       1.8 V, within 30 % of 228 uA at tt; at 1.6 V it is 149 uA, a listed miss
-       (signoff/pending).
+       1.8 V. Least Vds - Vdsat 91.6 mV at 1.6 V (limit 50). Iq 164.7, 182.0 and 196.4 uA,
+       within 30 % of 225.9 uA at tt and above the 160 uA floor. The first design gave
+       149 uA at 1.6 V; the class-AB pair was lengthened and its density lowered (see
+       doc/failures.md, "Output current low at 1.6 V").
    * - DR2
      - IBIAS opened in power-down while the bench's source still pushes: the pin flies to a
        junction and the power-down current reads false.
@@ -34,32 +35,33 @@ otherwise. No layout exists yet, so nothing here is from an extracted netlist.
      - The reference diode stays connected in power-down; only a pass switch cuts the mirror
        gate line. The benches feed IBIAS from a PMOS mirror on a supply of its own.
      - Row ibias_pd (bench wake): v(IBIAS) in power-down 0.63 to 0.73 V over the corners.
-       Row idd_pd: 0.13 uA at tt (limit 1 uA).
+       Row idd_pd: 0.045 uA at tt (limit 1 uA).
    * - DR3
      - Body effect cuts the overlap of the two pairs at ss, 1.7 V, -40 C, so gain, phase margin
        and offset at VDD/2 are read on a slope.
      - serious
      - The P pair's well is on its common source (spice/pr_input.spice).
      - Bench cmr at ss_1v70_m40, 10 mV steps from 0.45 V to VDD - 0.45 V, every point echoed
-       with its gain and phase margin. Least gain 74.8 dB at 1.55 V, least phase margin
-       76.6 deg (row cmr_pm holds the phase margin over the range at every corner: 65.4 deg at
+       with its gain and phase margin. Least gain 73.4 dB at 1.55 V, least phase margin
+       72.1 deg (row cmr_pm holds the phase margin over the range at every corner: 64.7 deg at
        ff_1v95_85).
    * - DR4
      - With the 2.5 V design's Cc of 0.2 to 0.3 CL and Rz at 1/gm, p2 falls near 1.9 GBW and
        the phase margin near 55 deg at ff, 85 C.
      - serious
-     - size.py uses the full p2 expression with Cx from the tables (Cc 1.24 pF a side, 0.50 CL
-       in all) and moves Rz to 2 times the zero-placement value, 2.2 kohm.
+     - size.py uses the full p2 expression with Cx from the tables (Cc 1.10 pF a side, 0.44 CL
+       in all) and moves Rz to 2.4 times the zero-placement value, 3.0 kohm.
      - size.py prints Cx, Cc/CL, the tails and Rz. Bench rz (``make review``) at ff_1v95_85
-       alters both resistor bodies: 45.5 deg with Rz at 1/gm (215 ohm), 57.9 deg with the
-       zero placed near p2 (1.1 kohm), 66.8 deg with the chosen 2.2 kohm (row pm, limit 60).
+       alters both resistor bodies: 43.5 deg with Rz at 1/gm (219 ohm), 55.5 deg with the
+       zero placed near p2 (1.27 kohm), 66.4 deg with the chosen 3.0 kohm (row pm, limit 60).
    * - DR5
      - Mp at its triode edge 0.15 V from the rail if its width follows the 2.5 V design.
      - serious
-     - Step 4 of size.py bounds Vdsat of Mp at ss, -40 C (0.1 V, met without the recorded
-       relaxation to 0.12 V) and the top-branch headroom at ff, 85 C.
+     - Step 4 of size.py bounds Vdsat of Mp at ss, -40 C and the top-branch headroom at ff,
+       85 C. With the class-AB pair at L = 0.5 um the two bounds leave no density between them
+       at 0.1 V, so the Vdsat bound is taken at 0.12 V, a departure that size.py prints.
      - Bench cmr at ss_1v70_m40 prints Vdsat and gds of Mp and Mn at both ends: Mp Vdsat
-       0.096 V and 0.155 V, row cmr_gain 74.8 dB (limit 60).
+       0.109 V and 0.174 V, row cmr_gain 73.4 dB (limit 60).
    * - DR6
      - Summing sources at 1.5 times one tail starve the output-side bottom cascode in the
        falling step; the two edges slew apart.
@@ -69,8 +71,8 @@ otherwise. No layout exists yet, so nothing here is from an extracted netlist.
        node discharges through the pair. A wide reference pass switch (see doc/failures.md)
        brought the two slew rates together.
      - Rows slew_cascodes and slew_match (bench settle) at tt and ss_1v70_m40: least cascode
-       current 30.1 uA at tt and 9.8 uA at ss (limit 5 uA); slew rates differ by 7.0 % at tt
-       and 6.8 % at ss (limit 10 %).
+       current 26.1 uA at tt and 9.0 uA at ss (limit 5 uA); slew rates differ by 8.7 % at tt
+       and 8.9 % at ss (limit 10 %).
    * - DR7
      - At ff, 1.95 V, 85 C gp sits only Vsg(Mp) below VDD, the output-side top cascode goes
        triode and the first stage loses 25 to 30 dB.
@@ -78,8 +80,8 @@ otherwise. No layout exists yet, so nothing here is from an extracted netlist.
      - Step 4 of size.py requires Vsg(Mp) at ff, 85 C to exceed the summing source's Vsd, the
        cascode's Vdsat and 50 mV, counting the class-AB device's shift of the loop. Mp is at
        L = 0.5 um (at 0.35 um the first cut gave 58 dB at ff).
-     - Row top_headroom (bench headroom) at every corner: least margin 61.1 mV at ff_1v95_85
-       (limit 50). Row gain at ff_1v95_85: 83.4 dB.
+     - Row top_headroom (bench headroom) at every corner: least margin 62.6 mV at ff_1v95_85
+       (limit 50). Row gain at ff_1v95_85: 84.5 dB.
    * - DR8
      - A model fed one GBW at VDD/2 misses the transistor settling by 38 % at tt, since both
        step ends sit at the edge of the two-pair window.
@@ -96,5 +98,5 @@ otherwise. No layout exists yet, so nothing here is from an extracted netlist.
      - poprail/wake_post.py fails the run unless OUT lies at least 0.25 V below INP before PD
        falls and ends within 10 mV of INP. A project row holds idd_pd to 1 uA at tt.
      - tests/test_posts.py: dead, never-powered-down, half-off and leaky cases. Rows startup
-       (0.44 to 0.51 us) and idd_pd (0.13 uA at tt). OUT before PD falls: 3 mV at tt and
-       0.44 V at ff_1v95_85, where the lvt output PMOS leaks about 4 uA into the load.
+       (0.40 to 0.46 us) and idd_pd (0.045 uA at tt). OUT before PD falls: 3 mV at tt and
+       0.34 V at ff_1v95_85, where the lvt output PMOS leaks about 3.4 uA into the load.

@@ -42,10 +42,9 @@ DEPARTURES = {
                         "one-pair GBW"),
     "equal_cc": (True, "both Cc take 5 times the larger gate capacitance (gp's), so gp and gn "
                        "slew together through the floating control"),
-    "rz_moved": (2.0, "Rz moved from 1/gm toward the zero near p2, and then to 2 times that "
-                      "estimate, where the loop-gain probe shows the best phase margin at "
-                      "ff, 85 C (the two Miller paths share OUT, so the one-path formula "
-                      "undercounts)"),
+    "rz_moved": (2.4, "Rz moved from 1/gm toward the zero near p2, and then to 2.4 times that "
+                      "estimate, near the best phase margin of the loop-gain probe at ff, 85 C "
+                      "(the two Miller paths share OUT, so the one-path formula undercounts)"),
     "swing_vdsat": (0.12, "the Vdsat bound of Mp is taken at 0.12 V, not 0.1 V, where the "
                           "top-branch headroom at ff, 85 C needs the density; the cmr bench "
                           "holds the gain at 0.15 V from each rail"),
@@ -62,6 +61,7 @@ FINGER = lut.WIDTH
 CORNER = "tt"
 VDD = 1.8
 SLOW, FAST = "ss_1v70_m40", "ff_1v95_85"
+VDD_SLOW, VDD_FAST = 1.7, 1.95
 CHOICES = {
     "ref_n": ("nfet_01v8", 1.0, 15.0),
     "src_p_unit": ("pfet_01v8", 1.0, 15.0),
@@ -72,8 +72,11 @@ CHOICES = {
     "casc_n": ("nfet_01v8", 0.5, 17.0),
     "casc_p_diode": ("pfet_01v8", 0.5, None),
     "casc_n_diode": ("nfet_01v8", 2.0, None),
-    "ab_p": ("pfet_01v8_lvt", 0.35, 8.0),
-    "ab_n": ("nfet_01v8_lvt", 0.35, 16.0),
+    # The class-AB pair runs at Vds = gp - gn, far below its diode twins in the stacks, so it
+    # is long enough that DIBL does not move Iq with the supply; its gm/ID keeps both stacks
+    # low enough that their current sources hold their current at 1.6 V, ss, -40 C.
+    "ab_p": ("pfet_01v8_lvt", 0.5, 11.0),
+    "ab_n": ("nfet_01v8_lvt", 0.5, 18.0),
     "out_p": ("pfet_01v8_lvt", None, None),
     "out_n": ("nfet_01v8_lvt", 0.35, 16.0),
 }
@@ -193,7 +196,9 @@ def procedure():
         return (diode_vgs(f, l_ab, dens_ab, corner=corner)
                 - lut.vgs_for_density(table(f, corner), l_ab, id_w=dens_ab, vds=vds))
 
-    shift_fast = shift(FAST, 1.95 - top - 0.55)
+    # its Vds is gp - gn: at ff, 85 C what the top branch and Vgs(Mn), near 0.55 V, leave of
+    # VDD; at ss, -40 C about 0.35 V
+    shift_fast = shift(FAST, VDD_FAST - top - 0.55)
     shift_slow = shift(SLOW, 0.35)
     say(4, f"class-AB shift of the P loop: {shift_fast * 1e3:+.0f} mV at ff, 85 C, "
            f"{shift_slow * 1e3:+.0f} mV at ss, -40 C")
@@ -279,7 +284,7 @@ def procedure():
     vgs_ref = diode_vgs(f, l, ref_dens, corner=SLOW)
     gm_ref = at(f, l, "gm", SLOW, vgs=vgs_ref, vds=vgs_ref) / FINGER * s["ref_n"][1]
     f_sw, l_sw = FIXED["switch_n"][0], FIXED["switch_n"][2]
-    g_on = at(f_sw, l_sw, "gds", SLOW, vgs=1.7 - vgs_ref, vds=0.05, vsb=min(vgs_ref, 0.6)) / FINGER
+    g_on = at(f_sw, l_sw, "gds", SLOW, vgs=VDD_SLOW - vgs_ref, vds=0.05, vsb=min(vgs_ref, 0.6)) / FINGER
     s["pass_n"] = (f_sw, round(math.ceil(PASS_PER_GM * gm_ref / g_on / 0.5) * 0.5, 2), l_sw)
     say("bias", f"reference pass switch {s['pass_n'][1]:g} um: on-conductance at ss, -40 C "
                 f"{PASS_PER_GM} times the diode's {gm_ref * 1e6:.0f} uS")
@@ -386,6 +391,8 @@ def rewrite(text, sizes):
     out = []
     for line in text.splitlines(keepends=True):
         m = DEVICE.match(line.rstrip("\n"))
+        if not m and line.startswith("X") and "sky130_fd_pr__" in line:
+            raise SystemExit(f"a kit device without a sizing tag: {line.strip()}")
         if m:
             head, kind, _, tail, tag = m.groups()
             if tag not in sizes:

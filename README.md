@@ -36,30 +36,29 @@ estimated wire loads); no layout has been drawn yet. The tt column was made by `
 
 | row | limit | tt | worst corner |
 |---|---|---|---|
-| open-loop gain at VDD/2 (ac.gain_db) | >= 66 dB | 90.9 dB | 83.4 dB at ff_1v95_85 |
-| phase margin (ac.pm_deg) | >= 60 deg (65 stretch) | 73.2 deg | 66.8 deg at ff_1v95_85 |
-| unity-gain frequency (ac.ugf_mhz) | | 46.7 MHz | |
-| rising step, 0.05 % (settle.rise_ns) | <= 150 ns (100 stretch) | 35.8 ns | 43.1 ns at ss_1v70_m40 |
-| falling step, 0.05 % (settle.fall_ns) | <= 150 ns (100 stretch) | 35.9 ns | 43.5 ns at ss_1v70_m40 |
-| overshoot (settle.overshoot_pct) | | 0.008 % | |
-| least gain, 0.15 V to VDD - 0.15 V (cmr.gain_min_db) | >= 60 dB at ss_1v70_m40 | 69.1 dB | 74.8 dB at ss_1v70_m40 |
-| mismatch, 40 samples (mc.pass) | >= 38 of 40 at ss_1v70_m40 | 40 of 40 | 40 of 40 at ss_1v70_m40, sigma(Vos) 2.4 mV, worst PM 73.2 deg |
-| supply current (iq.idd_ua) | <= 800 uA at tt | 653 uA | |
-| wake from PD (wake.settle_us) | <= 2 us | 0.47 us | 0.51 us at ss_1v70_m40 |
-| power-down current (wake.idd_pd_ua) | <= 1 uA at tt | 0.13 uA | |
+| open-loop gain at VDD/2 (ac.gain_db) | >= 66 dB | 91.0 dB | 84.5 dB at ff_1v95_85 |
+| phase margin (ac.pm_deg) | >= 60 deg (65 stretch) | 72.4 deg | 66.4 deg at ff_1v95_85 |
+| unity-gain frequency (ac.ugf_mhz) | | 50.9 MHz | |
+| rising step, 0.05 % (settle.rise_ns) | <= 150 ns (100 stretch) | 39.5 ns | 47.6 ns at ss_1v70_m40 |
+| falling step, 0.05 % (settle.fall_ns) | <= 150 ns (100 stretch) | 39.3 ns | 48.1 ns at ss_1v70_m40 |
+| overshoot (settle.overshoot_pct) | | 0.007 % | |
+| least gain, 0.15 V to VDD - 0.15 V (cmr.gain_min_db) | >= 60 dB at ss_1v70_m40 | 68.0 dB | 73.4 dB at ss_1v70_m40 |
+| mismatch, 40 samples (mc.pass) | >= 38 of 40 at ss_1v70_m40 | 40 of 40 | 40 of 40 at ss_1v70_m40, sigma(Vos) 2.6 mV, worst PM 68.9 deg |
+| supply current (iq.idd_ua) | <= 800 uA at tt | 607 uA | |
+| wake from PD (wake.settle_us) | <= 2 us | 0.43 us | 0.46 us at ss_1v70_m40 |
+| power-down current (wake.idd_pd_ua) | <= 1 uA at tt | 0.045 uA | |
 | model against transistors (model.settle_err_pct) | <= 15 % at tt | not built | |
 
 Two figures outside the binding rows are worth knowing. At ff_1v95_85 the power-down current
-is 11.2 uA, most of it leakage of the lvt output PMOS into the load, and the least gain over
-the common-mode range is 51 dB with OUT at 0.15 V. The specification bounds the first at tt and the
+is 5.6 uA, most of it leakage of the lvt output PMOS into the load, and the least gain over
+the common-mode range is 52.8 dB with OUT at 0.15 V. The specification bounds the first at tt and the
 second at ss_1v70_m40 only, so both are recorded, not gated.
 
 The rows of the specification, the corners (tt at 1.8 V and 27 C, ss at 1.7 V and -40 C, ff at
 1.95 V and 85 C) and their limits are in signoff/poprail.limits.toml. The project's own rows
-from the design review (doc/design_review.rst) are in signoff/poprail.toml. One of them,
-loop_iq at 1.6 V (below the supply range), is missed and stands in signoff/pending with its
-figure, together with every part that is not built yet (the model, the drawn core, the
-datasheet, the 1.2 V variant).
+from the design review (doc/design_review.rst) are in signoff/poprail.toml; all of them are
+met on the schematic. Every part that is not built yet (the model, the drawn core, the
+datasheet, the 1.2 V variant, the crossing runs) stands in signoff/pending.
 
 ## Using it
 
@@ -100,7 +99,7 @@ buffered power-down lines are called pdbuf and pdb, since a net named pd would j
 |---|---|
 | spice/ | one subcircuit a block (pr_bias, pr_input, pr_fold, pr_classab, pr_output) and the top poprail.spice |
 | sizing/ | lut.py (gm/ID tables from ngspice sweeps) and size.py (the settling-budget procedure) |
-| benches/ | plain ngspice decks: ac, settle, cmr, mc, iq, wake, headroom |
+| benches/ | plain ngspice decks: ac, settle, cmr, mc, iq, wake, headroom, and rz for the design review (`make review`) |
 | poprail/ | measurement package: raw files, settling time, overshoot, worst picks, bench post scripts |
 | tests/ | pytest; cases/ holds inputs we write, faults/ the planted faults |
 | signoff/ | poprail.toml, the locked copy poprail.limits.toml, and pending |

@@ -31,7 +31,9 @@ ss_1v70_m40 now give a sigma of 2.4 mV and a worst |Vos| of 6.0 mV.
 With Rz at the one-path estimate (1.1 kohm) the phase margin is 57.9 deg at ff_1v95_85, below
 the 60 deg row. The two Miller paths share OUT, and the estimate undercounts the resistance
 needed. Rz was moved to 2 times the estimate (2.2 kohm), which gives 66.8 deg at ff and
-73.2 deg at tt (bench rz, `make review`).
+73.2 deg at tt (bench rz, `make review`). After the class-AB pair was resized (see "Output current low at 1.6 V"),
+2 times the estimate gave 64.3 to 65.0 deg at ff in the trial sizings; a scan of Rz at ff put the best margin near
+3 kohm, and Rz went to 2.4 times the estimate (3.0 kohm): 66.4 deg at ff, 72.4 deg at tt.
 
 ## Output-side bottom cascode cut off in the falling step
 
@@ -59,3 +61,29 @@ The wake check first required OUT below 0.1 V before PD falls. At ff_1v95_85 the
 PMOS, with its gate at VDD, leaks about 4 uA into the 100 kohm load and holds OUT at 0.41 V,
 (0.44 V in the final design), so an amplifier that was off failed the check. The check now requires OUT to lie at least
 0.25 V below INP, which still fails an amplifier that never powers down (OUT stays at INP).
+
+## Output current low at 1.6 V
+
+Design review DR1 asks for the output quiescent current within 30 % of tt at ss_1v70_m40 with
+VDD stepped from 1.6 to 1.8 V (row loop_iq, floor 160 uA). The first design gave 149, 170 and
+187 uA (228 uA at tt). Iq rose by a quarter from 1.6 to 1.8 V, from two causes seen in the
+operating point at 1.6 V: the class-AB pair (L = 0.35 um) ran at Vds = gp - gn = 0.23 V while
+its diode twins in the stacks ran at 0.67 V, so DIBL left it 7 mV more Vsg than its twin; and
+the current sources of the two stacks, squeezed to 0.14 V and 0.24 V, gave 6 to 8 % less than
+the reference. Attempts, each run with `signoff sim signoff/poprail.toml headroom --corner
+ss_1v70_m40 --at vdd=1.6,1.7,1.8` after size.py:
+
+1. Class-AB pair and twins at L = 0.5 um: 159.8 uA at 1.6 V (224.5 uA at tt), a miss. The
+   taller P stack left its sink 0.135 V and 12 % of its current. At L = 0.75 um the loop
+   headroom fell to 16 mV; at 1 um the procedure moved Mp to 0.75 um and the tails to 115 uA.
+2. As 1, with the P class-AB device at gm/ID 11 instead of 8, to lower the P stack: 160.3 uA,
+   met by 0.3 uA. The N device at gm/ID 20 as well gave 171 uA, but the phase margin at ff
+   fell to 64.7 deg and the slew rates parted by 10.3 % at ss (row slew_match, limit 10).
+3. As 2, with the reference mirrors at L = 2 um, to hold the stack currents at low Vds:
+   163.5 uA, but the slew rates parted by 17.5 % at ss: the longer tail gate line recovers
+   through the pass switch four times slower after each common-mode step (see "Slow tail
+   from the reference pass switch"). Reverted.
+
+The design keeps attempt 2 with the N device at gm/ID 18: 164.7, 182.0 and 196.4 uA at 1.6,
+1.7 and 1.8 V against 225.9 uA at tt, least loop headroom 91.6 mV, slew rates 8.9 % apart at
+ss, phase margin 66.4 deg at ff with Rz moved (above).
