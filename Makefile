@@ -37,6 +37,8 @@ pytest:
 
 signoff:
 	@mkdir -p build
+	@echo "open items, run and printed by signoff where they have a row (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep .
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
