@@ -25,9 +25,9 @@ otherwise. No layout exists yet, so nothing here is from an extracted netlist.
        have their wells on their sources (spice/pr_bias.spice, spice/pr_classab.spice).
      - Rows loop_headroom and loop_iq (bench headroom) at ss_1v70_m40 with VDD at 1.6, 1.7 and
        1.8 V. Least Vds - Vdsat 91.6 mV at 1.6 V (limit 50). Iq 164.7, 182.0 and 196.4 uA,
-       within 30 % of 225.9 uA at tt and above the 160 uA floor. The first design gave
-       149 uA at 1.6 V; the class-AB pair was lengthened and its density lowered (see
-       doc/failures.md, "Output current low at 1.6 V").
+       within 30 % of 225.9 uA at tt and above the 160 uA floor. On the first design the
+       same bench gave 149 uA at 1.6 V; the class-AB pair was lengthened and its density
+       lowered (see doc/failures.md, "Output current low at 1.6 V").
    * - DR2
      - IBIAS opened in power-down while the bench's source still pushes: the pin flies to a
        junction and the power-down current reads false.

@@ -30,10 +30,12 @@ ss_1v70_m40 now give a sigma of 2.4 mV and a worst |Vos| of 6.0 mV.
 
 With Rz at the one-path estimate (1.1 kohm) the phase margin is 57.9 deg at ff_1v95_85, below
 the 60 deg row. The two Miller paths share OUT, and the estimate undercounts the resistance
-needed. Rz was moved to 2 times the estimate (2.2 kohm), which gives 66.8 deg at ff and
-73.2 deg at tt (bench rz, `make review`). After the class-AB pair was resized (see "Output current low at 1.6 V"),
-2 times the estimate gave 64.3 to 65.0 deg at ff in the trial sizings; a scan of Rz at ff put the best margin near
-3 kohm, and Rz went to 2.4 times the estimate (3.0 kohm): 66.4 deg at ff, 72.4 deg at tt.
+needed. Rz was moved to 2 times the estimate (2.2 kohm), which gives 66.8 deg at ff and 73.2
+deg at tt (bench rz, `make review`). After the class-AB pair was resized (see "Output current
+low at 1.6 V"), 2 times the estimate gave 64.3 to 65.0 deg at ff in the trial sizings; a scan
+of Rz at ff (a working copy of bench rz with both bodies stepped from 1.5 to 4 kohm, not kept
+in the project) put the best margin near 3 kohm, and Rz went to 2.4 times the estimate (3.0
+kohm): 66.4 deg at ff, 72.4 deg at tt.
 
 ## Output-side bottom cascode cut off in the falling step
 
