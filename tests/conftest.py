@@ -1,5 +1,6 @@
 """Shared helpers: the repository root on sys.path, the raw-file cases written once a session
 by tests/cases/make_cases.py, the generator as a module, and a runner for the post scripts."""
+import functools
 import importlib.util
 import os
 import subprocess
@@ -12,6 +13,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, ROOT)
 
 
+@functools.cache
 def _load_make_cases():
     spec = importlib.util.spec_from_file_location("make_cases",
                                                   os.path.join(CASES, "make_cases.py"))
