@@ -135,10 +135,10 @@ def swing_vgs(flavour, L, bound):
     return vgs_where(flavour, L, "vdsat", bound, SLOW, vds=0.85)
 
 
-def source_vsd(corner):
-    """Vsd of a summing source as vbpc sets it: its Vdsat plus the cascode margin."""
+def source_vsd(corner, unit):
+    """Vsd of a summing source at density `unit` as vbpc sets it: its Vdsat plus the cascode
+    margin."""
     f, l, g = CHOICES["src_p_unit"]
-    unit = density(f, l, g, vds=1.0)
     vgs = diode_vgs(f, l, unit, corner=corner)
     return at(f, l, "vdsat", corner, vgs=vgs, vds=0.2) + CASCODE_MARGIN
 
@@ -178,7 +178,7 @@ def procedure():
     flavour_n, l_n, gm_id_n = CHOICES["out_n"]
     f, l_src, g = CHOICES["src_p_unit"]
     unit_p = density(f, l_src, g, vds=1.0)
-    vsd_src = source_vsd(FAST)
+    vsd_src = source_vsd(FAST, unit_p)
     f, l_casc, g = CHOICES["casc_p"]
     vgs_casc = lut.vgs_for_density(table(f, FAST), l_casc, id_w=density(f, l_casc, g, vds=0.4, vsb=0.2),
                                    vds=0.2, vsb=vsd_src)
@@ -303,7 +303,7 @@ def procedure():
     s["casc_n"] = (f, width(i_branch, density(f, l, g, vds=0.4, vsb=0.25)), l)
 
     # cascode gates: each diode puts its source or mirror a margin above Vdsat
-    vsd_src = source_vsd(CORNER)
+    vsd_src = source_vsd(CORNER, unit_p)
     f, l = s["casc_p"][0], s["casc_p"][2]
     vsg_casc = lut.vgs_for_density(table(f), l, id_w=i_branch / s["casc_p"][1], vds=0.4,
                                    vsb=vsd_src)
