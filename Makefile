@@ -2,7 +2,9 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/poprail.toml
-BENCHES := ac settle cmr mc iq wake headroom
+SCHEMATIC := signoff/poprail_schematic.toml
+BENCHES := ac settle cmr mc iq wake
+SCHEMATIC_BENCHES := cascodes headroom
 CORNER ?= tt
 LUT_STAMP := build/lut/.stamp
 
@@ -28,6 +30,9 @@ benches:
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) > build/tt/$$bench.log 2>&1 || true; \
 	done
+	@for bench in $(SCHEMATIC_BENCHES); do \
+	  signoff sim $(SCHEMATIC) $$bench --corner $(CORNER) > build/tt/$$bench.log 2>&1 || true; \
+	done
 
 table:
 	@$(PYTHON) -m poprail.table build/tt/*.log
@@ -46,9 +51,10 @@ signoff:
 
 test: pytest size-check signoff
 
-# phase margin at ff, 85 C with Rz at 1/gm, at the zero placement and as chosen
+# phase margin with Rz at 1/gm, at the zero placement and as chosen, at both ends of its corners
 review:
-	signoff sim $(CONFIG) rz --corner ff_1v95_85
+	signoff sim $(SCHEMATIC) rz --corner ff_1v95_85
+	signoff sim $(SCHEMATIC) rz --corner ss_1v70_m40_lowrc
 
 clean:
 	rm -rf build

@@ -35,8 +35,7 @@ Iprobe 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-save out vprobe#branch @m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
-+ @m.xdut.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]
+save out vprobe#branch
 
 let supply = @vdd[dc]
 let top = supply - margin
@@ -109,21 +108,5 @@ end
 
 echo "points swept $&points"
 print gain_min_db vcm_min_v pm_min_deg
-
-* output devices at both ends of the range
-alter @vsrc[dc] = margin
-op
-let low_mp_vdsat_v = abs(@m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let low_mp_gds_us = 1e6*@m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
-let low_mn_vdsat_v = @m.xdut.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let low_mn_gds_us = 1e6*@m.xdut.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]
-print low_mp_vdsat_v low_mp_gds_us low_mn_vdsat_v low_mn_gds_us
-alter @vsrc[dc] = top
-op
-let high_mp_vdsat_v = abs(@m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let high_mp_gds_us = 1e6*@m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
-let high_mn_vdsat_v = @m.xdut.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let high_mn_gds_us = 1e6*@m.xdut.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]
-print high_mp_vdsat_v high_mp_gds_us high_mn_vdsat_v high_mn_gds_us
 .endc
 .end

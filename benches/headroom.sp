@@ -5,7 +5,8 @@ poprail headroom of the class-AB loop and the top branch
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 
-* input held at mid-supply
+* input held at mid-supply, then at both ends of the common-mode range
+.csparam cm_margin = 0.15
 Vsrc vsrc 0 {vdd/2}
 Rsrc vsrc inp 1k
 
@@ -98,5 +99,21 @@ end
 let iq_out_ua = 1e6*abs(@m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
 let twin_v = v(xdut.fa) - v(xdut.fb)
 print loop_margin_mv top_margin_mv iq_out_ua twin_v
+
+* output devices at both ends of the range
+alter @vsrc[dc] = cm_margin
+op
+let low_mp_vdsat_v = abs(@m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let low_mp_gds_us = 1e6*@m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
+let low_mn_vdsat_v = @m.xdut.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let low_mn_gds_us = 1e6*@m.xdut.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]
+print low_mp_vdsat_v low_mp_gds_us low_mn_vdsat_v low_mn_gds_us
+alter @vsrc[dc] = @vdd[dc] - cm_margin
+op
+let high_mp_vdsat_v = abs(@m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let high_mp_gds_us = 1e6*@m.xdut.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
+let high_mn_vdsat_v = @m.xdut.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let high_mn_gds_us = 1e6*@m.xdut.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]
+print high_mp_vdsat_v high_mp_gds_us high_mn_vdsat_v high_mn_gds_us
 .endc
 .end

@@ -48,6 +48,10 @@ DEPARTURES = {
     "swing_vdsat": (0.12, "the Vdsat bound of Mp is taken at 0.12 V, not 0.1 V, where the "
                           "top-branch headroom at ff, 85 C needs the density; the cmr bench "
                           "holds the gain at 0.15 V from each rail"),
+    "pair_gbw": (2 / 3, "the pairs are sized for two thirds of the GBW that places p2: the first "
+                        "cut settled in 48 ns against its 100 ns aim, and its phase margin fell "
+                        "to 58.7 deg at ss, -40 C with low R and C under the drawn core's loads, "
+                        "so the spare speed is spent on margin"),
     "summing_margin": (2.0, "the summing sources carry 2 times both tails, not 1.2: the P pair's "
                             "tail node discharges through the pair at the falling edge, and at "
                             "1.2 and 1.5 the output-side bottom cascode fell to 0.07 and 0.08 uA"),
@@ -253,15 +257,16 @@ def procedure():
            f"{2 * cc / CL:.2f} CL in total")
 
     # 6: gm of one pair from the GBW and both Cc
-    gm_pair = 2 * math.pi * gbw_one * 2 * cc
+    gm_pair = 2 * math.pi * DEPARTURES["pair_gbw"][0] * gbw_one * 2 * cc
     i_tail = 2 * gm_pair / CHOICES["pair_n"][2]
     tail_units = math.ceil(2 * i_tail / UNIT) / 2
     i_tail = tail_units * UNIT
     say(6, f"gm of one pair {gm_pair * 1e6:.0f} uS, tails {i_tail * 1e6:.0f} uA ({tail_units} units)")
     f, l, g = CHOICES["pair_n"]
-    s["pair_n"] = (f, width(i_tail / 2, density(f, l, g, vds=1.2, vsb=0.35)), l)
+    # even finger counts, so each side splits into two halves for the common-centroid rows
+    s["pair_n"] = (f, width(i_tail / 2, density(f, l, g, vds=1.2, vsb=0.35), even=True), l)
     f, l, g = CHOICES["pair_p"]
-    s["pair_p"] = (f, width(i_tail / 2, density(f, l, g, vds=1.2)), l)
+    s["pair_p"] = (f, width(i_tail / 2, density(f, l, g, vds=1.2), even=True), l)
     gm_p = g * i_tail / 2
     say(6, f"P pair at gm/ID {g:g}: one-pair GBW {gm_p / (2 * math.pi * 2 * cc) / 1e6:.1f} MHz")
 

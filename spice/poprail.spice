@@ -5,15 +5,4 @@ xin INP INN vtn vtp n1 n2 p1 p2 VDD VSS pr_input
 xfold n1 n2 p1 p2 vbp vbpc vbnc gp gn fa fb VDD VSS pr_fold
 xab gp gn fa fb vabp vabn VSS pr_classab
 xout gp gn OUT pdbuf pdb VDD VSS pr_output
-
-* estimated wire loads
-Cw_gp gp VSS 20f
-Cw_gn gn VSS 20f
-Cw_fa fa VSS 10f
-Cw_fb fb VSS 10f
-Cw_n1 n1 VSS 15f
-Cw_n2 n2 VSS 15f
-Cw_p1 p1 VSS 15f
-Cw_p2 p2 VSS 15f
-Cw_out OUT VSS 30f
 .ends poprail

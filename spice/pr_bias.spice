@@ -30,10 +30,10 @@ XOFFNC vbnc pdbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 
 * class-AB stacks
 XSP1 sp sp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [stack_p1] output density
-XSP2 vabp vabp sp sp sky130_fd_pr__pfet_01v8_lvt w=10.45 l=0.5 nf=5 ad=1.8183 as=1.8183 pd=14.28 ps=14.28 $ [stack_p2] class-AB density, own well
+XSP2 vabp vabp sp sp sky130_fd_pr__pfet_01v8_lvt w=10.51 l=0.5 nf=5 ad=1.8287 as=1.8287 pd=14.352 ps=14.352 $ [stack_p2] class-AB density, own well
 XSKAB vabp vtn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ [ref_n]
 XSN1 sn sn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ [stack_n1] output density
-XSN2 vabn vabn sn VSS sky130_fd_pr__nfet_01v8_lvt w=6.53 l=0.5 nf=3 ad=1.2625 as=1.2625 pd=9.8667 ps=9.8667 $ [stack_n2] class-AB density
+XSN2 vabn vabn sn VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.5 nf=3 ad=1.2373 as=1.2373 pd=9.6933 ps=9.6933 $ [stack_n2] class-AB density
 XSRAB vabn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ [src_p_unit]
 XOFFAP vabp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ [switch_p]
 XOFFAN vabn pdbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ [switch_n]

@@ -1,0 +1,40 @@
+* poprail step stimulus, shared by the settling and cascode benches
+
+* tighter than the default, for a 250 uV band
+.option reltol=1e-4
+
+* segment lengths
+.param tinit = 300n
+.param tsegment = 600n
+.param tedge = 1n
+.param vlow = {vdd/2 - 0.25}
+.param vhigh = {vdd/2 + 0.25}
+.csparam tstop = {tinit + 2*tsegment}
+.csparam tfall = {tinit + tsegment}
+.csparam v20 = {vdd/2 - 0.15}
+.csparam v80 = {vdd/2 + 0.15}
+
+* supplies and power-down
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+
+* rising, then falling step through the source resistance
+Vsrc vsrc 0 PWL(0 {vlow} {tinit} {vlow} {tinit + tedge} {vhigh}
++ {tinit + tsegment} {vhigh} {tinit + tsegment + tedge} {vlow})
+Rsrc vsrc inp 1k
+
+Xdut inp inn out ibias pd vdd 0 poprail
+Vfeedback out inn 0
+
+* load
+Cload out 0 5p
+Rload out 0 100k
+
+* 10 uA reference mirror
+* The diode branch has a supply of its own, so i(vref) is exactly the current into IBIAS.
+Vref vref 0 {vdd}
+Vmirror vmirror 0 {vdd}
+Iref refgate 0 10u
+XMrefdiode refgate refgate vmirror vmirror sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.4 as=2.4 pd=16.6 ps=16.6
+XMrefout ibias refgate vref vref sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.4 as=2.4 pd=16.6 ps=16.6
+
