@@ -8,7 +8,7 @@ SCHEMATIC_BENCHES := cascodes headroom
 CORNER ?= tt
 LUT_STAMP := build/lut/.stamp
 
-.PHONY: all lut size size-check benches table test pytest signoff review clean
+.PHONY: all lut size size-check benches table test pytest signoff review crossings clean
 
 all: size benches table
 
@@ -55,6 +55,12 @@ test: pytest size-check signoff
 review:
 	signoff sim $(SCHEMATIC) rz --corner ff_1v95_85
 	signoff sim $(SCHEMATIC) rz --corner ss_1v70_m40_lowrc
+
+# supply, temperature and passive crossings, outside CI (doc/crossings.md)
+crossings:
+	@mkdir -p build
+	signoff run benches/crossings.toml | tee build/crossings.log
+	@tail -n 1 build/crossings.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 clean:
 	rm -rf build
