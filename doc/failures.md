@@ -89,3 +89,15 @@ ss_1v70_m40 --at vdd=1.6,1.7,1.8` after size.py:
 The design keeps attempt 2 with the N device at gm/ID 18: 164.7, 182.0 and 196.4 uA at 1.6,
 1.7 and 1.8 V against 225.9 uA at tt, least loop headroom 91.6 mV, slew rates 8.9 % apart at
 ss, phase margin 66.4 deg at ff with Rz moved (above).
+
+## Phase margin under the drawn core's loads
+
+The first cut carried 10 to 30 fF guesses of wire load. With the loads that the generated
+devices and their straps give (about 130 fF on gp, 210 fF on n1 and n2, 110 fF on fa), its
+phase margin at ss, 1.7 V, -40 C with low R and C fell to 58.7 deg and only 19 of 40 mismatch
+samples passed. The loop was about three times faster than the settling budget needs (48 ns
+worst against 150 ns). size.py now sizes the pairs for two thirds of the GBW that places p2
+(departure pair_gbw), so the tails, the summing sources and the devices on n1, n2 and gp all
+shrink. With the same loads (spice/poprail_loaded.spice) the margin there is 69.4 deg (row
+loaded_pm, `signoff run signoff/poprail_schematic.toml`), and the worst settling is 66.0 ns at
+ss_1v70_m40 (`signoff run signoff/poprail.toml`, no wire loads).
