@@ -7,8 +7,11 @@ BENCHES := ac settle cmr mc iq wake
 SCHEMATIC_BENCHES := cascodes headroom
 CORNER ?= tt
 LUT_STAMP := build/lut/.stamp
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/poprail.gds
 
-.PHONY: all lut size size-check benches table test pytest signoff review crossings clean
+.PHONY: all lut size size-check layout layout-png benches table test pytest signoff review crossings clean
 
 all: size benches table
 
@@ -23,6 +26,19 @@ size: $(LUT_STAMP)
 
 size-check: $(LUT_STAMP)
 	$(PYTHON) sizing/size.py --check
+
+# Magic keeps running after a script error, so a build without the GDS fails here
+$(LAYOUT): layout/*.tcl spice/*.spice
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/poprail.tcl \
+	  < /dev/null > magic.log 2>&1
+	@if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ]; then \
+	  tail -n 20 build/layout/magic.log; rm -f $@; exit 1; fi
+
+layout: $(LAYOUT)
+
+layout-png: $(LAYOUT)
+	$${PYTHON_EXE:-python3} layout/render.py $(LAYOUT) doc/layout.png
 
 benches:
 	@mkdir -p build/tt
@@ -49,7 +65,7 @@ signoff:
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
 
-test: pytest size-check signoff
+test: pytest size-check layout signoff
 
 # phase margin with Rz at 1/gm, at the zero placement and as chosen, at both ends of its corners
 review:
