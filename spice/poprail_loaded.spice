@@ -7,13 +7,29 @@ xab gp gn fa fb vabp vabn VSS pr_classab
 xout gp gn OUT pdbuf pdb VDD VSS pr_output
 
 * wire loads
-Cw_gp gp VSS 130f
-Cw_gn gn VSS 80f
-Cw_fa fa VSS 110f
-Cw_fb fb VSS 80f
-Cw_n1 n1 VSS 210f
-Cw_n2 n2 VSS 210f
-Cw_p1 p1 VSS 120f
-Cw_p2 p2 VSS 120f
-Cw_out OUT VSS 30f
+* Every extracted capacitor on a net, coupling included, summed by `python3 -m poprail.wire_loads`
+* over the netlist of `signoff run signoff/poprail_core.toml` (layout of commit 215d5cb) and put
+* to VSS. Nets inside a block (the P pair's tail, 161 fF) are left out.
+Cw_gp gp VSS 217f
+Cw_gn gn VSS 142f
+Cw_fa fa VSS 121f
+Cw_fb fb VSS 136f
+Cw_n1 n1 VSS 259f
+Cw_n2 n2 VSS 265f
+Cw_p1 p1 VSS 97f
+Cw_p2 p2 VSS 101f
+Cw_out OUT VSS 49f
+Cw_inp INP VSS 47f
+Cw_inn INN VSS 47f
+Cw_ibias IBIAS VSS 20f
+Cw_pd PD VSS 13f
+Cw_vbp vbp VSS 459f
+Cw_vbpc vbpc VSS 182f
+Cw_vbnc vbnc VSS 96f
+Cw_vtn vtn VSS 67f
+Cw_vtp vtp VSS 95f
+Cw_vabp vabp VSS 100f
+Cw_vabn vabn VSS 108f
+Cw_pdb pdb VSS 81f
+Cw_pdbuf pdbuf VSS 84f
 .ends poprail
