@@ -73,10 +73,12 @@ review:
 	signoff sim $(SCHEMATIC) rz --corner ss_1v70_m40_lowrc
 
 # supply, temperature and passive crossings, outside CI (doc/crossings.md)
-crossings:
+crossings: $(LAYOUT)
 	@mkdir -p build
-	signoff run benches/crossings.toml | tee build/crossings.log
-	@tail -n 1 build/crossings.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	@set -e; for config in crossings crossings_schematic; do \
+	  signoff run benches/$$config.toml | tee build/$$config.log; \
+	  tail -n 1 build/$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
+	done
 
 clean:
 	rm -rf build

@@ -29,54 +29,77 @@ INN --+    (N and P pairs) --p1,p2-->  |  ^        ^  (Mp, Mn,    |
 
 ## Results
 
-Every figure below comes from the schematic (transistors of the kit with junction areas and
-estimated wire loads); no layout has been drawn yet. The tt column was made by `make`
-(`signoff sim signoff/poprail.toml BENCH --corner tt`), the worst-corner column by
-`signoff run signoff/poprail.toml`, both on the netlists of this commit.
+The extracted column comes from `signoff run signoff/poprail.toml` on this commit, which
+simulates the core drawn by layout/poprail.tcl, extracted by Magic with capacitance only (1,188
+MOS fingers, dummies included, and 2,545 fF of wiring). The schematic column comes from the same configuration on
+commit 00ee056, before the core had its layout (kit devices with junction areas, no wire loads).
+Worst means the worst of tt, ss_1v70_m40, ff_1v95_85 and ss_1v70_m40_lowrc.
 
-| row | limit | tt | worst corner |
-|---|---|---|---|
-| open-loop gain at VDD/2 (ac.gain_db) | >= 66 dB | 91.0 dB | 84.5 dB at ff_1v95_85 |
-| phase margin (ac.pm_deg) | >= 60 deg (65 stretch) | 72.4 deg | 66.4 deg at ff_1v95_85 |
-| unity-gain frequency (ac.ugf_mhz) | | 50.9 MHz | |
-| rising step, 0.05 % (settle.rise_ns) | <= 150 ns (100 stretch) | 39.5 ns | 47.6 ns at ss_1v70_m40 |
-| falling step, 0.05 % (settle.fall_ns) | <= 150 ns (100 stretch) | 39.3 ns | 48.1 ns at ss_1v70_m40 |
-| overshoot (settle.overshoot_pct) | | 0.007 % | |
-| least gain, 0.15 V to VDD - 0.15 V (cmr.gain_min_db) | >= 60 dB at ss_1v70_m40 | 68.0 dB | 73.4 dB at ss_1v70_m40 |
-| mismatch, 40 samples (mc.pass) | >= 38 of 40 at ss_1v70_m40 | 40 of 40 | 40 of 40 at ss_1v70_m40, sigma(Vos) 2.6 mV, worst PM 68.9 deg |
-| supply current (iq.idd_ua) | <= 800 uA at tt | 607 uA | |
-| wake from PD (wake.settle_us) | <= 2 us | 0.43 us | 0.46 us at ss_1v70_m40 |
-| power-down current (wake.idd_pd_ua) | <= 1 uA at tt | 0.045 uA | |
-| model against transistors (model.settle_err_pct) | <= 15 % at tt | not built | |
+| row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst |
+|---|---|---|---|---|---|
+| open-loop gain at VDD/2 (ac.gain_db) | >= 66 dB | 91.0 dB | 84.5 dB, ff_1v95_85 | 91.0 dB | 84.5 dB, ff_1v95_85 |
+| phase margin (ac.pm_deg) | >= 60 deg (65 stretch) | 84.9 deg | 75.1 deg, ss_1v70_m40_lowrc | 81.5 deg | 71.4 deg, ss_1v70_m40_lowrc |
+| unity-gain frequency (ac.ugf_mhz) | | 33.8 MHz | | 32.1 MHz | |
+| rising step, 0.05 % (settle.rise_ns) | <= 150 ns (100 stretch) | 53.5 ns | 63.4 ns, ss_1v70_m40 | 55.8 ns | 66.0 ns, ss_1v70_m40 |
+| falling step, 0.05 % (settle.fall_ns) | <= 150 ns (100 stretch) | 54.0 ns | 66.0 ns, ss_1v70_m40 | 53.4 ns | 65.8 ns, ss_1v70_m40 |
+| slew-rate difference (settle.slew_match_pct) | <= 10 % | 5.6 % | 7.3 %, ss_1v70_m40 | 1.2 % | 1.6 %, ss_1v70_m40_lowrc |
+| least gain, 0.15 V to VDD - 0.15 V (cmr.gain_min_db) | >= 60 dB at ss_1v70_m40 | 68.1 dB | 73.4 dB at ss_1v70_m40 | 68.1 dB | 73.6 dB at ss_1v70_m40 |
+| least phase margin over that range (cmr.pm_min_deg) | >= 60 deg | 82.1 deg | 73.4 deg, ss_1v70_m40_lowrc | 78.9 deg | 69.8 deg, ss_1v70_m40_lowrc |
+| mismatch, 40 samples (mc.pass) | >= 38 of 40 at ss_1v70_m40 and ss_1v70_m40_lowrc | 40 of 40 | 40 of 40 at both, sigma(Vos) 3.0 mV | 40 of 40 | 40 of 40 at both, sigma(Vos) 2.4 mV, least PM 69.8 deg |
+| supply current (iq.idd_ua) | <= 800 uA at tt | 518.5 uA | | 518.7 uA | |
+| wake from PD (wake.settle_us) | <= 2 us | 0.33 us | 0.36 us, ss_1v70_m40 | 0.41 us | 0.44 us, ss_1v70_m40 |
+| power-down current (wake.idd_pd_ua) | <= 1 uA at tt | 0.040 uA | | 0.041 uA | |
+| model against transistors (model.settle_err_pct) | <= 15 % at tt | not built | | | |
+
+The rows that read device internals run on the schematic top loaded with the extracted wiring
+(spice/poprail_loaded.spice), with `signoff run signoff/poprail_schematic.toml` on this commit:
+phase margin 67.4 deg at ss_1v70_m40_lowrc (row loaded_pm), least cascode current 10.5 uA
+(row slew_cascodes, limit 5 uA), least class-AB loop headroom 90.5 mV at 1.6 V and output
+quiescent current 164.8 to 196.6 uA from 1.6 to 1.8 V at ss_1v70_m40 (rows loop_headroom and
+loop_iq), least top-branch headroom 63.2 mV at ff_1v95_85 (row top_headroom).
+
+The drawn core passes DRC in KLayout and Magic and LVS, and its extracted phase margin is 75.1
+to 86.9 deg over the three corners of the kind-analog configuration (row core_pm,
+`signoff run signoff/poprail_core.toml`). Its area is 26,926 um2.
 
 Two figures outside the binding rows are worth knowing. At ff_1v95_85 the power-down current
-is 5.6 uA, most of it leakage of the lvt output PMOS into the load, and the least gain over
-the common-mode range is 52.8 dB with OUT at 0.15 V. The specification bounds the first at tt and the
-second at ss_1v70_m40 only, so both are recorded, not gated.
+is 5.6 uA on the schematic, most of it leakage of the lvt output PMOS into the load, and the
+least gain over the common-mode range is 51.8 dB (extracted) with OUT at 0.15 V. The
+specification bounds the first at tt and the second at ss_1v70_m40 only, so both are
+recorded, not gated. The supply, temperature and passive crossings are in doc/crossings.md.
 
 The rows of the specification, the corners (tt at 1.8 V and 27 C, ss at 1.7 V and -40 C, ff at
 1.95 V and 85 C) and their limits are in signoff/poprail.limits.toml. The project's own rows
-from the design review (doc/design_review.rst) are in signoff/poprail.toml; all of them are
-met on the schematic. Every part that is not built yet (the model, the drawn core, the
-datasheet, the 1.2 V variant, the crossing runs) stands in signoff/pending.
+from the design review (doc/design_review.rst) are in signoff/poprail.toml and
+signoff/poprail_schematic.toml. Every part that is not built yet (the model, the datasheet, the
+1.2 V variant) and every row still missed stands in signoff/pending.
 
 ## Using it
 
-On a fresh machine of this kind (ngspice 45, the sky130A kit under PDK_ROOT, Python 3.11) two
-commands do all the set-up:
+On a fresh machine of this kind (ngspice 45, Magic, netgen, KLayout, the sky130A kit under
+PDK_ROOT, Python 3.11) two commands do all the set-up:
 
     make        # gm/ID tables, sizing, every bench at tt, and the results table
-    make test   # pytest, the size check, and signoff run on each configuration
+    make test   # pytest, the size check, the layout, and signoff run on each configuration
 
 `make` builds the gm/ID tables (sizing/lut.py, about 30 s), runs the sizing procedure
 (sizing/size.py), which writes the device sizes into spice/, and then runs each bench at tt.
+`make layout` draws the core into build/layout/poprail.gds (a few seconds in Magic), and
+`make layout-png` renders doc/layout.png from it. `make crossings` runs the short benches at
+the supply, temperature and passive crossings (doc/crossings.md), outside CI.
 `make test` is what CI runs (.ci/run). Python needs numpy and pytest (requirements.txt). The
 raw-file reader in poprail/measure.py is our own, so no SPICE parsing library is needed.
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). It
-runs the benches at the three corners, holds each figure to its limit and applies the planted
-faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. While open rows
-remain in signoff/pending, the verdict is SIGNOFF OPEN.
+runs DRC, LVS and extraction of the core, runs the benches at the corners, holds each figure to
+its limit and applies the planted faults. Its last line is the verdict, and only SIGNOFF PASS
+is signed off. While open rows remain in signoff/pending, the verdict is SIGNOFF OPEN.
+
+| configuration | simulates | checks |
+|---|---|---|
+| signoff/poprail_core.toml | the extracted core | DRC, LVS, extraction, row core_pm, the layout fault |
+| signoff/poprail.toml | the extracted core | every locked row and the project's own rows, at four corners |
+| signoff/poprail_schematic.toml | the loaded schematic | rows that read device internals, the Rz fault |
 
 ## Blocks
 
@@ -93,17 +116,41 @@ pr_fold needs no vbn and pr_bias gives none. The PMOS devices of pr_classab sit 
 to their sources, so the block has no VDD port. SPICE names are not case-sensitive, so the
 buffered power-down lines are called pdbuf and pdb, since a net named pd would join the PD pin.
 
+## Layout
+
+The core is one cell, poprail, drawn by layout/poprail.tcl from the kit's Magic device
+generators. Each block file in layout/ draws its block flat into the top cell, and the top
+places the five blocks in one row (bias, input pairs, summing stage, class-AB pair, output
+stage) with one metal4 track per net in a channel above them, reached by metal3 stubs. Device
+sizes are read from spice/ when the layout is built, so a resized block is redrawn to its new
+sizes. The plan placed the devices in four rows across the blocks; one row of blocks keeps each
+block's matching local and needs no router.
+
+| matched devices | drawing |
+|---|---|
+| input pairs MN1/MN2 and MP1/MP2 | cross-quads (A B over B A) from two halves of each device, a dummy at each row end |
+| summing sources MS1/MS2, bottom mirror MB1/MB2 | interdigitated in one array, drains strapped alternately |
+| cascodes MC1/MC2 and MD1/MD2 | mirrored blocks with an end dummy each |
+| class-AB pair and its twin | side by side, same orientation, each PMOS in its own n-well |
+| Cc and Rz of each output gate | drawn as mirror images, each Cc next to its output device |
+
+![layout](doc/layout.png)
+
+The core measures 26,926 um2 (0.027 mm2, signoff lvs figure) and carries 2,545 fF of extracted
+wiring (signoff pex figure), both from `signoff run signoff/poprail_core.toml` on this commit.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a block (pr_bias, pr_input, pr_fold, pr_classab, pr_output) and the top poprail.spice |
+| spice/ | one subcircuit a block (pr_bias, pr_input, pr_fold, pr_classab, pr_output), the top poprail.spice that LVS reads, and poprail_loaded.spice with the extracted wire loads |
 | sizing/ | lut.py (gm/ID tables from ngspice sweeps) and size.py (the settling-budget procedure) |
-| benches/ | plain ngspice decks: ac, settle, cmr, mc, iq, wake, headroom, and rz for the design review (`make review`) |
+| benches/ | plain ngspice decks: ac, settle, cmr, mc, iq, wake, cascodes, headroom, and rz for the design review (`make review`); the crossing configurations |
 | poprail/ | measurement package: raw files, settling time, overshoot, worst picks, bench post scripts |
+| layout/ | the drawing script of the core (poprail.tcl), one file a block, netlist.tcl (sizes from spice/) and render.py (the PNG) |
 | tests/ | pytest; cases/ holds inputs we write, faults/ the planted faults |
-| signoff/ | poprail.toml, the locked copy poprail.limits.toml, and pending |
-| doc/ | design_review.rst and failures.md |
+| signoff/ | poprail.toml, poprail_core.toml, poprail_schematic.toml, the locked copies of the limits, and pending |
+| doc/ | design_review.rst, failures.md, crossings.md and layout.png |
 
 ## Sizing
 
