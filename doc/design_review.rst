@@ -7,7 +7,9 @@ against the corners and the drawing (R3.1 to R3.4), and the plan of the drawn co
 first cut's sizes (R4.1 to R4.5). Each finding is covered by a bench or a run. Figures of DR1
 to R2.1 are schematic figures from ``signoff run signoff/poprail.toml`` and
 ``signoff run signoff/poprail_schematic.toml`` on the netlists of this commit, unless the row
-says otherwise; the rows of R3 and R4 name their runs.
+says otherwise; the rows of R3 and R4 name their runs. Extracted figures come from
+``signoff run signoff/poprail.toml`` and ``signoff run signoff/poprail_core.toml``, whose
+core is drawn by layout/poprail.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -113,8 +115,9 @@ says otherwise; the rows of R3 and R4 name their runs.
      - A project corner ss_1v70_m40_lowrc in signoff/poprail.toml, where every row runs, and
        the row mismatch_lowrc (38 of 40 fixed-seed samples). The spare speed goes to margin
        through size.py (departure pair_gbw, below under R4.1).
-     - Rows pm and mismatch_lowrc at ss_1v70_m40_lowrc. Schematic without wire loads: 75.1 deg
-       and 40 of 40. Extracted core: see "Figures of the drawn core" below.
+     - Rows pm and mismatch_lowrc at ss_1v70_m40_lowrc. Extracted core: 71.4 deg and 40 of 40
+       (least sample 69.8 deg, sigma(Vos) 2.4 mV). Schematic without wire loads: 75.1 deg and
+       40 of 40.
    * - R3.2
      - Benches that carry binding rows probe device internals (cascode currents in settle,
        vdsat and gds in cmr, the headroom bench, the Rz bench); on a flat extracted netlist
@@ -124,16 +127,16 @@ says otherwise; the rows of R3 and R4 name their runs.
        cascode currents moved to bench cascodes, the Mp and Mn operating points to bench
        headroom; they and rz run in signoff/poprail_schematic.toml on the loaded schematic,
        with the same corners. No row was dropped.
-     - ``signoff run signoff/poprail.toml`` on the extracted core measures every locked row;
-       ``signoff run signoff/poprail_schematic.toml`` measures slew_cascodes, loop_headroom,
-       loop_iq, top_headroom, twin_headroom and loaded_pm.
+     - ``signoff run signoff/poprail.toml`` on the extracted core measured every row at every
+       corner, with no ngspice error; ``signoff run signoff/poprail_schematic.toml`` measures
+       slew_cascodes, loop_headroom, loop_iq, top_headroom, twin_headroom and loaded_pm.
    * - R3.3
      - spice/poprail.spice held nine ideal wire-load capacitors, which fail LVS and, beside an
        extracted netlist, count the wiring twice.
      - serious
      - spice/poprail.spice holds kit devices only and is the netlist that LVS reads. The wire
        loads sit in spice/poprail_loaded.spice, which only the schematic configurations use.
-     - LVS of the core in ``signoff run signoff/poprail_core.toml``.
+     - LVS of the core in ``signoff run signoff/poprail_core.toml``: match.
    * - R3.4
      - The slew rows missed at crossings (slew_match 10.5 to 11.5 % at ss, 1.7 V with 85 C or
        low R and C; the output-side bottom cascode at 3.5 uA at sf, 1.7 V, -40 C with low R
@@ -141,10 +144,11 @@ says otherwise; the rows of R3 and R4 name their runs.
      - serious
      - Both rows are held at every corner. With the smaller pairs of R4.1 the summing sources,
        still at 2 times both tails, leave the cascodes more margin.
-     - Rows slew_match and slew_cascodes at every corner (figures under DR6), and
-       ``make crossings`` (doc/crossings.md): least cascode current 8.1 uA at
+     - Row slew_match on the extracted core: 1.2 % at tt, 1.6 % at worst
+       (ss_1v70_m40_lowrc). Row slew_cascodes on the loaded schematic: 10.5 uA at worst.
+       ``make crossings`` (doc/crossings.md): least cascode current 6.9 uA at
        sf_1v70_m40_lowrc; slew_match met at seven crossings and missed at fs, 1.7 V, -40 C
-       with low R and C (12.4 %), which stays open in signoff/pending.
+       with low R and C (10.4 % on the extracted core), which stays open in signoff/pending.
    * - R4.1
      - The 40 fF a net wiring budget cannot be drawn: the generated devices and their straps
        put about 130 fF on gp, 210 fF on n1 and n2 and 110 fF on fa. With those loads the first
@@ -153,10 +157,10 @@ says otherwise; the rows of R3 and R4 name their runs.
      - The pairs are sized for two thirds of the GBW that places p2 (size.py prints departure
        pair_gbw), which shrinks the tails, the summing sources and the devices on n1, n2 and
        gp. The schematic rows use spice/poprail_loaded.spice, whose loads are the extracted
-       core's (see "Figures of the drawn core").
-     - Row loaded_pm on the loaded schematic: 69.4 deg at ss_1v70_m40_lowrc, 72.9 deg at
-       ff_1v95_85 (limit 60, aim 63). Rows pm and mismatch_lowrc on the extracted core: see
-       below.
+       core's wiring: 217 fF on gp, 142 fF on gn, 259 and 265 fF on n1 and n2, 121 fF on fa.
+     - Rows pm and mismatch_lowrc on the extracted core at ss_1v70_m40_lowrc: 71.4 deg (aim 63)
+       and 40 of 40. Row loaded_pm on the loaded schematic: 67.4 deg there, 71.1 deg at
+       ff_1v95_85.
    * - R4.2
      - The planted Rz fault patched a netlist that no longer reaches the extracted netlist, so
        it would no longer be caught.
@@ -165,24 +169,26 @@ says otherwise; the rows of R3 and R4 name their runs.
        schematic, and is caught by row loaded_pm. The layout fault patches the layout script
        and rebuilds it (signoff/poprail_core.toml).
      - Faults check of both configurations: with Rz bypassed, loaded_pm falls to 56.5 deg at
-       ss_1v70_m40_lowrc.
+       ss_1v70_m40_lowrc; with one half of MN1 strapped to INN, LVS of the rebuilt core fails.
    * - R4.3
      - Interleaving MC1/MC2 and MD1/MD2, which share only a gate, needs a dummy at every
        boundary.
      - serious
      - Only devices that share a source are interleaved (MS1/MS2, MB1/MB2, the input pairs).
        MC1/MC2 and MD1/MD2 are mirrored blocks with end dummies.
-     - LVS of the core; row mismatch_lowrc on the extracted core.
+     - LVS of the core (shorted dummies dropped): match. Row mismatch_lowrc on the extracted
+       core: 40 of 40.
    * - R4.4
      - Without wire loads the rows that stay on the schematic would pass what the drawn core
        misses (slew_match 8.7 % unloaded against 11.4 % with R4.1's loads on the first cut).
      - serious
      - slew_match runs in bench settle, which needs v(out) alone, so it runs on the extracted
        core. The schematic rows use the loaded top.
-     - Row slew_match on the extracted core at every corner.
+     - Row slew_match on the extracted core at every corner: 0.6 to 1.6 %, against 4.1 to
+       7.3 % on the schematic without wire loads.
    * - R4.5
      - The top instantiates the five blocks without defining them, so the kind-analog checks
        stop on the missing subcircuits.
      - minor
      - The core's cell entry lists spice/poprail.spice and the five block files.
-     - LVS in ``signoff run signoff/poprail_core.toml``.
+     - LVS in ``signoff run signoff/poprail_core.toml``: match.
