@@ -5,9 +5,10 @@ The plan was reviewed before design by working concrete failing cases through it
 to DR8), and a second reading of the plan gave case R2.1. The first cut was then reviewed
 against the corners and the drawing (R3.1 to R3.4), and the plan of the drawn core against the
 first cut's sizes (R4.1 to R4.5). Each finding is covered by a bench or a run. Figures of DR1
-to R2.1 are schematic figures from ``signoff run signoff/poprail.toml`` and
-``signoff run signoff/poprail_schematic.toml`` on the netlists of this commit, unless the row
-says otherwise; the rows of R3 and R4 name their runs. Extracted figures come from
+to R2.1 are schematic figures, from ``signoff run signoff/poprail_schematic.toml`` on this
+commit (the top loaded with the extracted wiring) and from ``signoff run signoff/poprail.toml``
+on commit 00ee056, before the core had its layout (no wire loads), unless the row says
+otherwise; the rows of R3 and R4 name their runs. Extracted figures come from
 ``signoff run signoff/poprail.toml`` and ``signoff run signoff/poprail_core.toml``, whose
 core is drawn by layout/poprail.tcl.
 
@@ -56,9 +57,9 @@ core is drawn by layout/poprail.tcl.
      - size.py uses the full p2 expression with Cx from the tables (Cc 1.10 pF a side, 0.44 CL
        in all) and moves Rz to 2.4 times the zero-placement value, 3.0 kohm.
      - size.py prints Cx, Cc/CL, the tails and Rz. Bench rz (``make review``, loaded schematic)
-       alters both resistor bodies: at ff_1v95_85 52.7 deg with Rz at 1/gm, 62.2 deg with the
-       zero placed near p2 and 72.9 deg with the chosen Rz; at ss_1v70_m40_lowrc 48.5, 58.7
-       and 69.4 deg (row loaded_pm, limit 60).
+       alters both resistor bodies: at ff_1v95_85 51.6 deg with Rz at 1/gm, 60.8 deg with the
+       zero placed near p2 and 71.1 deg with the chosen Rz; at ss_1v70_m40_lowrc 47.3, 57.1
+       and 67.4 deg (row loaded_pm, limit 60).
    * - DR5
      - Mp at its triode edge 0.15 V from the rail if its width follows the 2.5 V design.
      - serious
@@ -77,9 +78,10 @@ core is drawn by layout/poprail.tcl.
        node discharges through the pair. A wide reference pass switch (see doc/failures.md)
        brought the two slew rates together.
      - Rows slew_cascodes (bench cascodes, loaded schematic) and slew_match (bench settle)
-       at every corner: least cascode current 24.6 uA at tt and 11.9 uA at
-       ss_1v70_m40_lowrc (limit 5 uA); slew rates differ by 5.6 % at tt and 7.3 % at
-       ss_1v70_m40 (limit 10 %).
+       at every corner: least cascode current 22.8 uA at tt and 10.5 uA at
+       ss_1v70_m40_lowrc (limit 5 uA); slew rates differ by 1.2 % at tt and 1.6 % at
+       ss_1v70_m40_lowrc on the extracted core (limit 10 %), 5.6 % and 7.3 % on the
+       schematic without wire loads.
    * - DR7
      - At ff, 1.95 V, 85 C gp sits only Vsg(Mp) below VDD, the output-side top cascode goes
        triode and the first stage loses 25 to 30 dB.
