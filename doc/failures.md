@@ -98,6 +98,14 @@ phase margin at ss, 1.7 V, -40 C with low R and C fell to 58.7 deg and only 19 o
 samples passed. The loop was about three times faster than the settling budget needs (48 ns
 worst against 150 ns). size.py now sizes the pairs for two thirds of the GBW that places p2
 (departure pair_gbw), so the tails, the summing sources and the devices on n1, n2 and gp all
-shrink. With the same loads (spice/poprail_loaded.spice) the margin there is 69.4 deg (row
-loaded_pm, `signoff run signoff/poprail_schematic.toml`), and the worst settling is 66.0 ns at
-ss_1v70_m40 (`signoff run signoff/poprail.toml`, no wire loads).
+shrink. With the same loads on the schematic the margin there was 69.4 deg (row loaded_pm).
+The drawn core then put more on the loop nodes than the estimates (217 fF on gp, 259 and 265 fF
+on n1 and n2), and its extracted phase margin there is 71.4 deg (row pm,
+`signoff run signoff/poprail.toml`), 67.4 deg on the schematic loaded with those sums.
+
+## Layout built over stale cells
+
+Magic's `load` reads an existing .mag file of the same name, and the first builds of the
+output stage drew over the previous run's cells. The instance selected for the flip of one
+MIM was then the old one, so the flip changed from run to run. The layout target now empties
+build/layout before Magic starts, so every build draws into new cells.
