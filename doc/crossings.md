@@ -37,7 +37,9 @@ internals. The limits are those of signoff/poprail.toml and signoff/poprail_sche
 
 Every row holds at every crossing except slew_match at fs, 1.7 V, -40 C with low R and C: the
 rising slew is 19.6 V/us and the falling one 17.5 V/us (10.4 %), with 1.8 % overshoot on the
-falling step. The miss is listed in signoff/pending (crossings:spec:slew_match). The loaded
-schematic gave 12.4 % there before the core was drawn. The top-branch headroom at ff, 1.7 V,
+falling step. The bottom mirror's gate line is too slow to follow the step there, and three
+resizings of the mirror each broke another row (doc/failures.md), so the miss is listed in
+signoff/pending (crossings:spec:slew_match). The loaded schematic gave 12.4 % there before the
+core was drawn. The top-branch headroom at ff, 1.7 V,
 85 C (52.0 mV) and the least cascode current at sf, 1.7 V, -40 C (6.9 uA) are the thinnest
 margins met.

@@ -109,3 +109,26 @@ Magic's `load` reads an existing .mag file of the same name, and the first build
 output stage drew over the previous run's cells. The instance selected for the flip of one
 MIM was then the old one, so the flip changed from run to run. The layout target now empties
 build/layout before Magic starts, so every build draws into new cells.
+
+## Slew rates apart at fs, 1.7 V, -40 C
+
+At the crossing fs, 1.7 V, -40 C with low R and C the falling slew is 17.5 V/us against 19.6
+V/us rising on the extracted core (10.4 %, row slew_match 10 %), with 1.8 % overshoot on the
+falling step. Device currents in the middle of each step (the loaded schematic, a working copy
+of bench cascodes that also saves the pair, tail and cascode currents, not kept in the
+project) show the cause. The bottom mirror current has to fall from 86 to 76 uA in the falling
+step, and its gate line fb, which carries the gate of both mirror devices (2 x 50 um at
+L = 2 um), was still being discharged by 5 uA through the mirror-side cascode, so that much
+current was missing from the output side. Attempts, each resized by size.py in a working copy
+and run on the loaded schematic with `make crossings` and 40 mismatch samples at
+ss_1v70_m40_lowrc:
+
+1. Mirror at L = 1 um, same density: 5.7 % at the crossing, but the offset spread grew to
+   sigma 4.7 mV with a worst sample of 11.2 mV, against the 10 mV limit of the mismatch rows.
+2. Mirror at L = 2 um and gm/ID 7 instead of 10: 4.6 % and sigma 3.1 mV, but fb rose with the
+   mirror's Vgs, lifted fa through the twin floating source, and the top-branch headroom fell
+   to 0.8 mV at ff_1v95_85 (row top_headroom, 50 mV).
+3. Mirror at L = 1.5 um, gm/ID 10: 11.2 %, sigma 3.6 mV, and the top-branch headroom at ff,
+   1.7 V, 85 C fell to 43.2 mV.
+
+None was kept. The miss stays in signoff/pending with the figure of the drawn core.
