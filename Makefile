@@ -27,7 +27,7 @@ size: $(LUT_STAMP)
 size-check: $(LUT_STAMP)
 	$(PYTHON) sizing/size.py --check
 
-# Magic keeps running after a script error, so a build without the GDS fails here
+# Magic exits 0 after a script error, so the log and the GDS are checked here
 $(LAYOUT): layout/*.tcl spice/*.spice
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/poprail.tcl \
