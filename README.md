@@ -87,7 +87,10 @@ PDK_ROOT, Python 3.11) two commands do all the set-up:
 `make layout` draws the core into build/layout/poprail.gds (a few seconds in Magic), and
 `make layout-png` renders doc/layout.png from it. `make crossings` runs the short benches at
 the supply, temperature and passive crossings (doc/crossings.md), outside CI.
-`make test` is what CI runs (.ci/run). Python needs numpy and pytest (requirements.txt). The
+`make test` is what CI runs (.ci/run). On a clean clone with an empty HOME, .ci/run took
+31 minutes on 8 cores (171 CPU-minutes), most of it the 160 mismatch samples and the
+common-mode sweeps on the extracted core; the longest single run is the sweep at ff_1v95_85.
+Python needs numpy and pytest (requirements.txt). The
 raw-file reader in poprail/measure.py is our own, so no SPICE parsing library is needed.
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). It
