@@ -89,7 +89,8 @@ PDK_ROOT, Python 3.11) two commands do all the set-up:
 the supply, temperature and passive crossings (doc/crossings.md), outside CI.
 `make test` is what CI runs (.ci/run). On a clean clone with an empty HOME, .ci/run took
 31 minutes on 8 cores (171 CPU-minutes), most of it the 160 mismatch samples and the
-common-mode sweeps on the extracted core; the longest single run is the sweep at ff_1v95_85.
+common-mode sweeps on the extracted core. Each sweep took 17 to 20 minutes a corner with all
+cores busy, which sets the length of CI.
 Python needs numpy and pytest (requirements.txt). The
 raw-file reader in poprail/measure.py is our own, so no SPICE parsing library is needed.
 
