@@ -194,3 +194,49 @@ core is drawn by layout/poprail.tcl.
      - minor
      - The core's cell entry lists spice/poprail.spice and the five block files.
      - LVS in ``signoff run signoff/poprail_core.toml``: match.
+
+Review of the one-row floorplan
+-------------------------------
+
+The core was drawn as five block cells in one row, joined on one metal4 track per net in a
+channel above them, instead of the plan's four device rows across the blocks. That change was
+reviewed after the drawing, by one fresh reader given only the specification and the plan, who
+worked concrete cases on the core extracted from layout/poprail.tcl (scratch configurations
+at ss_1v70_m40_lowrc, with capacitance only and with wire resistance, not kept in the
+project). Two minor faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its figure
+   * - R5.1
+     - The four MS1/MS2 rows are 117.8 um long, over the plan's bound of about 110 um.
+     - minor
+     - None. The bound guards against a source-voltage gradient along the row, and the
+       interdigitated rows cancel it. The block's width is set by the 50-finger bottom mirror
+       row (about 116 um) in any case.
+     - DC operating point with wire resistance at ss_1v70_m40: the VDD drop spans 1.93 to
+       2.94 mV across the fingers, and the mean source voltages of MS1 and MS2 agree within
+       10 nV.
+   * - R5.2
+     - Every extracted figure comes from a capacitance-only extraction, so the resistance of
+       the long stubs and tracks reaches no figure of CI.
+     - minor
+     - None in CI: the extraction with wire resistance gives about 76,000 supply resistors,
+       on which the operating point stalls unless the largest are removed. The figure is
+       recorded here and for the datasheet.
+     - Bench ac at ss_1v70_m40_lowrc (20 points a decade) on the core extracted with wire
+       resistance, resistors above 10 kohm on VDD and VSS removed: phase margin 69.95 deg
+       against 71.36 deg with capacitance only, loop gain 91.3 dB against 93.0 dB.
+
+Checked, no fault: n1/n2 differ by 2.3 % in extracted capacitance, p1/p2 by 4.0 %, INP/INN and
+the two Cc and Rz nodes by less than 0.1 %; no channel coupling from OUT, gp or gn to a bias
+line or an input exceeds 0.15 fF, and the largest coupling of a fast net to a bias line is
+1.08 fF (gn to vabp); without the channel's capacitance the phase margin at
+ss_1v70_m40_lowrc rises by only 0.73 deg; with wire resistance the supply drops are 6.0 mV on
+VSS and 2.9 mV on VDD at ss, and the systematic offset moves from 6.1 to 9.7 uV.
