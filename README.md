@@ -142,6 +142,9 @@ block's matching local and needs no router.
 
 The core measures 26,926 um2 (0.027 mm2, signoff lvs figure) and carries 2,545 fF of extracted
 wiring (signoff pex figure), both from `signoff run signoff/poprail_core.toml` on this commit.
+Every extracted figure is from a capacitance-only extraction. With wire resistance as well the
+phase margin at ss_1v70_m40_lowrc was 1.4 deg lower in a review run (doc/design_review.rst,
+R5.2).
 
 ## Layout of the repository
 
