@@ -40,7 +40,7 @@ layout: $(LAYOUT)
 layout-png: $(LAYOUT)
 	$${PYTHON_EXE:-python3} layout/render.py $(LAYOUT) doc/layout.png
 
-benches:
+benches: $(LAYOUT)
 	@mkdir -p build/tt
 	@# a missed row makes signoff sim exit 1; the table below fails on a run that gave no value
 	@for bench in $(BENCHES); do \
