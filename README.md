@@ -84,7 +84,8 @@ PDK_ROOT, Python 3.11) two commands do all the set-up:
 
 `make` builds the gm/ID tables (sizing/lut.py, about 30 s), runs the sizing procedure
 (sizing/size.py), which writes the device sizes into spice/, draws the core, and then runs
-each bench at tt, on the extracted core where signoff/poprail.toml simulates it.
+each bench at tt, on the extracted core where signoff/poprail.toml simulates it (about 18
+minutes, most of it the common-mode sweep and the 40 mismatch samples).
 `make layout` draws the core into build/layout/poprail.gds (a few seconds in Magic), and
 `make layout-png` renders doc/layout.png from it. `make crossings` runs the short benches at
 the supply, temperature and passive crossings (doc/crossings.md), outside CI.
