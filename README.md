@@ -89,10 +89,10 @@ minutes, most of it the common-mode sweep and the 40 mismatch samples).
 `make layout` draws the core into build/layout/poprail.gds (a few seconds in Magic), and
 `make layout-png` renders doc/layout.png from it. `make crossings` runs the short benches at
 the supply, temperature and passive crossings (doc/crossings.md), outside CI.
-`make test` is what CI runs (.ci/run). On a clean clone with an empty HOME, .ci/run took
-31 minutes on 8 cores (171 CPU-minutes), most of it the 160 mismatch samples and the
-common-mode sweeps on the extracted core. Each sweep took 17 to 20 minutes a corner with all
-cores busy, which sets the length of CI.
+`make test` is what CI runs (.ci/run). On a clean clone of commit 993ff4d with an empty
+HOME, .ci/run took 23 minutes on 8 cores (138 CPU-minutes), most of it the 160 mismatch
+samples and the common-mode sweeps on the extracted core. Each sweep took 12 to 15 minutes a
+corner with all cores busy, which sets the length of CI.
 Python needs numpy and pytest (requirements.txt). The
 raw-file reader in poprail/measure.py is our own, so no SPICE parsing library is needed.
 
