@@ -106,13 +106,7 @@ proc draw_pr_bias {x0 y0 labels} {
     set ports [dict create]
     dict for {net x} $stubs {
         set w [expr {$net in {VDD VSS} ? 2.0 : 0.6}]
-        set contacts {}
-        foreach table [list $tracks $upper_tracks] {
-            if {[dict exists $table $net]} {
-                pr_input::via2 $x [dict get $table $net]
-                lappend contacts [dict get $table $net]
-            }
-        }
+        set contacts [pr_input::track_contacts $net $x [list $tracks $upper_tracks]]
         if {$net eq "VDD"} {
             pr_input::rail_tap $x $vdd_rail $w
             lappend contacts $vdd_rail

@@ -258,6 +258,18 @@ proc pr_input::route {pins top prefer stubs {matched {}}} {
 }
 
 # Port stub from its lowest contact to the top edge
+# via2 from a stub at x to each channel track that carries its net; the track heights
+proc pr_input::track_contacts {net x tables} {
+    set contacts {}
+    foreach table $tables {
+        if {[dict exists $table $net]} {
+            via2 $x [dict get $table $net]
+            lappend contacts [dict get $table $net]
+        }
+    }
+    return $contacts
+}
+
 proc pr_input::stub {net x width bottom top labels} {
     rect metal3 [expr {$x - $width / 2.0}] [expr {$bottom - 0.3}] [expr {$x + $width / 2.0}] $top
     if {$labels eq "ports"} {
@@ -414,13 +426,7 @@ proc draw_pr_input {x0 y0 labels} {
     set ports [dict create]
     dict for {net x} $stubs {
         set w [expr {$net in {VDD VSS} ? 2.0 : 0.6}]
-        set contacts {}
-        foreach table [list $tracks_n $tracks_p] {
-            if {[dict exists $table $net]} {
-                pr_input::via2 $x [dict get $table $net]
-                lappend contacts [dict get $table $net]
-            }
-        }
+        set contacts [pr_input::track_contacts $net $x [list $tracks_n $tracks_p]]
         switch $net {
             VDD {
                 pr_input::rail_tap $x $vdd_rail $w
