@@ -89,8 +89,9 @@ minutes, most of it the common-mode sweep and the 40 mismatch samples).
 `make layout` draws the core into build/layout/poprail.gds (a few seconds in Magic), and
 `make layout-png` renders doc/layout.png from it. `make crossings` runs the short benches at
 the supply, temperature and passive crossings (doc/crossings.md), outside CI.
-`make test` is what CI runs (.ci/run). On a clean clone of commit 993ff4d with an empty
-HOME, .ci/run took 23 minutes on 8 cores (138 CPU-minutes), most of it the 160 mismatch
+`make test` is what CI runs (.ci/run). On clean clones with an empty HOME, .ci/run took 23
+minutes on 8 cores (138 CPU-minutes) at commit 993ff4d and 27 minutes (157 CPU-minutes) at
+commit e44b3df, most of it the 160 mismatch
 samples and the common-mode sweeps on the extracted core. Each sweep took 12 to 15 minutes a
 corner with all cores busy, which sets the length of CI.
 Python needs numpy and pytest (requirements.txt). The
