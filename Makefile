@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/poprail.gds
 
-.PHONY: all lut size size-check layout layout-png benches table test pytest signoff review crossings clean
+.PHONY: all lut size size-check layout layout-png benches table test pytest signoff review crossings plots clean
 
 all: size benches table
 
@@ -52,6 +52,10 @@ benches: $(LAYOUT)
 
 table:
 	@$(PYTHON) -m poprail.table build/tt/*.log
+
+# datasheet curves in doc/ from the last sign-off run
+plots:
+	$(PYTHON) -m poprail.plots
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -95,10 +95,14 @@ core is drawn by layout/poprail.tcl.
      - A model fed one GBW at VDD/2 misses the transistor settling by 38 % at tt, since both
        step ends sit at the edge of the two-pair window.
      - serious
-     - The model is to take GBW and slew rate at each step's final common mode, rising and
-       falling apart.
-     - Not run: the model and its bench are not built yet (signoff/pending, rows model and
-       poprail:spec:model_settle).
+     - The model (poprail/model.py) takes GBW, the second pole and the slew rate at each
+       step's final common mode and models the rising and falling edges apart. GBW is read from
+       the -20 dB/decade asymptote of the loop gain, because the Rz zero lifts the crossing
+       (doc/failures.md, "Model faster than the transistors").
+     - Bench model on the extracted core, ``signoff sim signoff/poprail.toml model --corner
+       tt``: GBW 27.5, 28.7 and 29.1 MHz at 0.65, 0.90 and 1.15 V (crossings at 30.6, 32.1 and
+       32.6 MHz); model 49.7 and 53.3 ns against 55.8 and 53.4 ns on the transistors, rising
+       and falling (row model_settle, 10.9 %, limit 15 %).
    * - R2.1
      - The start-up row passes a buffer that stays dead after PD falls (OUT already at its
        0 V "final value") or one that never powers down, and no row held the power-down

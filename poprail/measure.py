@@ -15,7 +15,8 @@ import sys
 import numpy as np
 
 __all__ = ["RawFileError", "read_raw", "read_plot", "vector", "settling_time",
-           "overshoot_pct", "find_edges", "worst", "window_mean", "raw_path", "post_main"]
+           "overshoot_pct", "find_edges", "worst", "window_mean", "raw_path", "post_main", "loop_figures",
+           "gbw_asymptote", "slew_rate"]
 
 FINAL_POINTS = 5  # settling_time(): default final value = mean of the last 5 samples
 
@@ -276,6 +277,65 @@ def window_mean(t, y, ta, tb):
     tw = np.concatenate(([ta], t[inside], [tb]))
     yw = np.interp(tw, t, y)
     return float(np.sum((yw[1:] + yw[:-1]) * np.diff(tw)) / 2 / (tb - ta))
+
+
+def loop_figures(freq, loop):
+    """(gain_db at the first frequency, ugf_hz, pm_deg) of a complex loop gain. The unity-gain
+    frequency is the last fall through 0 dB, interpolated in log frequency; the phase is
+    unwrapped from the first point, and the margin is 180 deg plus the phase there."""
+    freq = np.real(np.asarray(freq)).astype(float)
+    loop = np.asarray(loop, complex)
+    if freq.ndim != 1 or freq.shape != loop.shape or freq.size < 2:
+        raise ValueError("frequency and loop gain must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))) or np.any(freq <= 0) \
+            or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must be positive and increasing, the loop gain finite")
+    db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    falls = np.flatnonzero((db[:-1] >= 0) & (db[1:] < 0))
+    if falls.size == 0:
+        raise ValueError("the loop gain never falls through 0 dB")
+    i = falls[-1]
+    share = db[i] / (db[i] - db[i + 1])
+    ugf = 10 ** (math.log10(freq[i]) + share * math.log10(freq[i + 1] / freq[i]))
+    return float(db[0]), float(ugf), float(180 + phase[i] + share * (phase[i + 1] - phase[i]))
+
+
+def gbw_asymptote(freq, loop, ugf_hz):
+    """(GBW in Hz, phase in deg at that frequency) of a loop gain: the median of |L| f from
+    ugf/30 to ugf/3, where a dominant-pole loop falls at 20 dB/decade. The Miller zero lifts
+    |L| near the unity-gain frequency, so the asymptote is read well below it."""
+    freq = np.real(np.asarray(freq)).astype(float)
+    loop = np.asarray(loop, complex)
+    band = (freq >= ugf_hz / 30) & (freq <= ugf_hz / 3)
+    if np.count_nonzero(band) < 3:
+        raise ValueError(f"fewer than 3 points between {ugf_hz / 30:.4g} and "
+                         f"{ugf_hz / 3:.4g} Hz")
+    gbw = float(np.median(np.abs(loop[band]) * freq[band]))
+    if not freq[0] < gbw < freq[-1]:
+        raise ValueError(f"the GBW, {gbw:.4g} Hz, lies outside the sweep")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    return gbw, float(np.interp(math.log10(gbw), np.log10(freq), phase))
+
+
+def slew_rate(t, y, t0, initial, final):
+    """Slew rate (V/s, positive) between 20 % and 80 % of an edge from `initial` to `final`
+    that starts at t0: the first crossings after t0, linearly interpolated."""
+    t, y = _xy(t, y)
+    step = float(final) - float(initial)
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"no step: initial {initial} and final {final}")
+    times = []
+    for share in (0.2, 0.8):
+        level = initial + share * step
+        past = np.flatnonzero((t >= t0) & (np.sign(step) * (y - level) >= 0))
+        if past.size == 0 or past[0] == 0:
+            raise ValueError(f"the edge never passes {100 * share:g} % of its step after t0")
+        j = past[0]
+        times.append(t[j - 1] + (level - y[j - 1]) * (t[j] - t[j - 1]) / (y[j] - y[j - 1]))
+    if not times[1] > times[0]:
+        raise ValueError("the 80 % crossing does not follow the 20 % crossing")
+    return 0.6 * abs(step) / (times[1] - times[0])
 
 
 def raw_path(default_name, args):

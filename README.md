@@ -7,6 +7,9 @@ folded-cascode summing stage, whose two outputs drive a push-pull output pair th
 floating class-AB control. Each output gate has its own Miller capacitor (cap_mim_m3_1) with a
 nulling resistor (res_high_po). INN is a pin, so the loop is closed at the load.
 
+poprail has no clocked logic. PD is a static pin, decoded by two inverters inside pr_bias, so
+there is no RTL and no digital flow. The datasheet for integrators is doc/datasheet.md.
+
 ```
             +------------------ pr_bias (IBIAS 10 uA, PD) -------------------+
             | vbnc vbp vbpc vtn vtp vabn vabp pdbuf pdb                        |
@@ -49,7 +52,7 @@ Worst means the worst of tt, ss_1v70_m40, ff_1v95_85 and ss_1v70_m40_lowrc.
 | supply current (iq.idd_ua) | <= 800 uA at tt | 518.5 uA | | 518.7 uA | |
 | wake from PD (wake.settle_us) | <= 2 us | 0.33 us | 0.36 us, ss_1v70_m40 | 0.41 us | 0.44 us, ss_1v70_m40 |
 | power-down current (wake.idd_pd_ua) | <= 1 uA at tt | 0.040 uA | | 0.041 uA | |
-| model against transistors (model.settle_err_pct) | <= 15 % at tt | not built | | | |
+| model against transistors (model.settle_err_pct) | <= 15 % at tt | | | 10.9 % | 17.7 %, ff_1v95_85 (recorded) |
 
 The rows that read device internals run on the schematic top loaded with the extracted wiring
 (spice/poprail_loaded.spice), with `signoff run signoff/poprail_schematic.toml` on this commit:
@@ -67,12 +70,15 @@ is 5.6 uA on the schematic, most of it leakage of the lvt output PMOS into the l
 least gain over the common-mode range is 51.8 dB (extracted) with OUT at 0.15 V. The
 specification bounds the first at tt and the second at ss_1v70_m40 only, so both are
 recorded, not gated. The supply, temperature and passive crossings are in doc/crossings.md.
+The settling model agrees with the extracted core within 15 % at tt, as the specification asks,
+but not at every corner (17.7 % at ff_1v95_85, 16.2 % at ss_1v70_m40_lowrc), so those figures
+are printed by `signoff run` and held to nothing.
 
 The rows of the specification, the corners (tt at 1.8 V and 27 C, ss at 1.7 V and -40 C, ff at
 1.95 V and 85 C) and their limits are in signoff/poprail.limits.toml. The project's own rows
 from the design review (doc/design_review.rst) are in signoff/poprail.toml and
-signoff/poprail_schematic.toml. Every part that is not built yet (the model, the datasheet, the
-1.2 V variant) and every row still missed stands in signoff/pending.
+signoff/poprail_schematic.toml. Every part that is not built yet (the 1.2 V variant) and every
+row still missed stands in signoff/pending.
 
 ## Using it
 
@@ -89,12 +95,14 @@ minutes, most of it the common-mode sweep and the 40 mismatch samples).
 `make layout` draws the core into build/layout/poprail.gds (a few seconds in Magic), and
 `make layout-png` renders doc/layout.png from it. `make crossings` runs the short benches at
 the supply, temperature and passive crossings (doc/crossings.md), outside CI.
+`make plots` draws the datasheet's curves into doc/ from the run folders of the last
+`signoff run signoff/poprail.toml`, outside CI.
 `make test` is what CI runs (.ci/run). On clean clones with an empty HOME, .ci/run took 23
 minutes on 8 cores (138 CPU-minutes) at commit 993ff4d and 27 minutes (157 CPU-minutes) at
 commit e44b3df, most of it the 160 mismatch
 samples and the common-mode sweeps on the extracted core. Each sweep took 12 to 15 minutes a
 corner with all cores busy, which sets the length of CI.
-Python needs numpy and pytest (requirements.txt). The
+Python needs numpy, pytest and matplotlib (requirements.txt). The
 raw-file reader in poprail/measure.py is our own, so no SPICE parsing library is needed.
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). It
@@ -105,8 +113,8 @@ is signed off. While open rows remain in signoff/pending, the verdict is SIGNOFF
 | configuration | simulates | checks |
 |---|---|---|
 | signoff/poprail_core.toml | the extracted core | DRC, LVS, extraction, row core_pm, the layout fault |
-| signoff/poprail.toml | the extracted core | every locked row and the project's own rows, at four corners |
-| signoff/poprail_schematic.toml | the loaded schematic | rows that read device internals, the Rz fault |
+| signoff/poprail.toml | the extracted core | every locked row, the settling model and the project's own rows, at four corners |
+| signoff/poprail_schematic.toml | the loaded schematic | rows that read device internals, the Rz fault and the tail fault of the model |
 
 ## Blocks
 
@@ -155,12 +163,23 @@ R5.2).
 |---|---|
 | spice/ | one subcircuit a block (pr_bias, pr_input, pr_fold, pr_classab, pr_output), the top poprail.spice that LVS reads, and poprail_loaded.spice with the extracted wire loads |
 | sizing/ | lut.py (gm/ID tables from ngspice sweeps) and size.py (the settling-budget procedure) |
-| benches/ | plain ngspice decks: ac, settle, cmr, mc, iq, wake, cascodes, headroom, and rz for the design review (`make review`); the crossing configurations |
-| poprail/ | measurement package: raw files, settling time, overshoot, worst picks, bench post scripts |
+| benches/ | plain ngspice decks: ac, settle, cmr, mc, iq, wake, cascodes, headroom, and rz for the design review (`make review`); model.inc, the circuit of the model bench; the crossing configurations |
+| poprail/ | measurement package (raw files, settling time, overshoot, loop figures, worst picks), bench post scripts, the settling model (model.py) with its bench (model_bench.py), and the datasheet plots (plots.py) |
 | layout/ | the drawing script of the core (poprail.tcl), one file a block, netlist.tcl (sizes from spice/) and render.py (the PNG) |
 | tests/ | pytest; cases/ holds inputs we write, faults/ the planted faults |
 | signoff/ | poprail.toml, poprail_core.toml, poprail_schematic.toml, the locked copies of the limits, and pending |
-| doc/ | design_review.rst, failures.md, crossings.md and layout.png |
+| doc/ | datasheet.md with its curves, design_review.rst, failures.md, crossings.md and layout.png |
+
+## Settling model
+
+poprail/model.py is the settling budget of the sizing procedure, run forward. Each edge slews at
+its measured slew rate until its error falls to SR/GBW and then settles as a two-pole loop
+whose GBW, second pole and DC gain come from the loop-gain probe at that edge's final common
+mode. The model also integrates the input-referred .noise density through that loop and adds
+the offset spread from DC sensitivities to give the distribution of the settled error. Its
+bench (`signoff sim signoff/poprail.toml model --corner tt`, poprail/model_bench.py) makes
+these block simulations on the netlist that signoff configures and then runs the transistor
+step that the model is held to. The equations and figures are in doc/datasheet.md.
 
 ## Sizing
 

@@ -132,3 +132,34 @@ ss_1v70_m40_lowrc:
    1.7 V, 85 C fell to 43.2 mV.
 
 None was kept. The miss stays in signoff/pending with the figure of the drawn core.
+
+## Model faster than the transistors
+
+The first cut of the model took GBW as the unity-gain frequency of the loop-gain probe and the
+second pole from the phase margin there. At tt it settled the rising step in 45.9 ns against
+55.8 ns on the extracted core (17.8 %, row model_settle 15 %), slewing a little too slowly at
+first and then settling far too fast. A 10 mV step at 1.14 V on the extracted core, run by
+hand, showed the cause. Its error decays with a time constant of 5.8 ns, slower than 1/(2 pi
+32.6 MHz) = 4.9 ns. The nulling resistor puts a zero near 40 MHz that lifts |L| above its
+-20 dB/decade asymptote, so |L| f climbs from 29.1 MHz at 1 MHz to 36.9 MHz at 60 MHz and the
+crossing overstates the GBW that sets the settling tail. The model now reads GBW as the median
+of |L| f from a thirtieth to a third of the crossing (poprail.measure.gbw_asymptote), which
+gives 10.9 % at tt.
+
+## No second pole at ss_1v70_m40
+
+Taken from the phase at the GBW frequency, the second pole failed at ss_1v70_m40, where the
+phase there is -89.3 deg: the Rz zero cancels the lag of the second pole at that frequency. The
+model now takes p2 from the phase margin at the crossing (PM = 90 deg - atan(f_u/p2)), which
+holds at every corner.
+
+## Sensitivity sweep under ngbehavior=hsa
+
+The offset spread comes from a DC sweep that steps a 1 uA sense source through every device
+group. signoff starts ngspice with `set ngbehavior=hsa`, and under it a DC sweep starts every
+point afresh with gmin stepping, about 2 s a point on the extracted core, which made the model
+bench take over 15 minutes a corner. Running the sweep without hsa was tried first, but on the
+loaded schematic its operating point moved OUT by 135 uV against the hsa one, so the two settings do
+not give the same circuit. The sweep now keeps signoff's settings and starts
+each point from `.nodeset` values taken from the operating point of the parameter run, with
+reltol tightened to 1e-6 for microvolt shifts. A sweep of 76 groups then takes about 15 s.
