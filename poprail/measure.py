@@ -16,7 +16,7 @@ import numpy as np
 
 __all__ = ["RawFileError", "read_raw", "read_plot", "vector", "settling_time",
            "overshoot_pct", "find_edges", "worst", "window_mean", "raw_path", "post_main", "loop_figures",
-           "gbw_asymptote", "slew_rate"]
+           "gbw_asymptote", "slew_rate", "finite_number"]
 
 FINAL_POINTS = 5  # settling_time(): default final value = mean of the last 5 samples
 
@@ -336,6 +336,17 @@ def slew_rate(t, y, t0, initial, final):
     if not times[1] > times[0]:
         raise ValueError("the 80 % crossing does not follow the 20 % crossing")
     return 0.6 * abs(step) / (times[1] - times[0])
+
+
+def finite_number(text, what):
+    """float(text), raising ValueError that names `what` for a garbled or infinite value."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{what}: {text!r} is no number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite")
+    return value
 
 
 def raw_path(default_name, args):

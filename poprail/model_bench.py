@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import model
-from .measure import read_plot, slew_rate, vector, worst
+from .measure import finite_number, read_plot, slew_rate, vector, worst
 from .settle_post import measure as measure_step
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -20,7 +20,7 @@ NOISE_BAND = (10.0, 1e9)
 DEVICE = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt)?$")
 
 
-class BenchError(Exception):
+class BenchError(ValueError):
     pass
 
 
@@ -96,7 +96,7 @@ def sense_groups(found):
 def sensed_netlist(text, groups):
     """The netlist with a sense current source across each group, inside its subckt. Source k
     carries SENSE_CURRENT while the global node msel is at k volts and nothing otherwise, so
-    one DC sweep of msel steps through them all, each point starting from the one before."""
+    one DC sweep of msel steps through them all."""
     by_subckt = {}
     for k, (path, subckt, kind, d, g, s, b, w, l) in enumerate(groups):
         by_subckt.setdefault(subckt, []).append(
@@ -229,16 +229,6 @@ def _tagged(log, tag, fields):
     return out
 
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what}: {text!r} is no number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} is not finite")
-    return value
-
-
 def avt_of(kind):
     """The kit's threshold mismatch coefficient of a device, in V um (models_global)."""
     table = {"sky130_fd_pr__nfet_01v8": 3.356e-3, "sky130_fd_pr__nfet_01v8_lvt": 5.456e-3,
@@ -249,8 +239,7 @@ def avt_of(kind):
 def _edges(plot):
     t, src, out = (np.real(vector(plot, n)) for n in ("time", "v(vsrc)", "v(out)"))
     lo, hi = float(src.min()), float(src.max())
-    starts = np.flatnonzero(np.abs(np.diff(src)) > 0)
-    if starts.size == 0:
+    if hi == lo:
         raise BenchError("the slewing run has no step")
     rises = t[np.flatnonzero((src[1:] > (lo + hi) / 2) & (src[:-1] <= (lo + hi) / 2))]
     falls = t[np.flatnonzero((src[1:] < (lo + hi) / 2) & (src[:-1] >= (lo + hi) / 2))]
@@ -319,7 +308,7 @@ def evaluate(folder, log, levels, groups, found, temp):
     plot = read_plot(os.path.join(folder, "noise.raw"))
     freq = np.real(vector(plot, "frequency"))
     noise = model.output_noise_v(loops["mid"], freq, np.real(vector(plot, "inoise_spectrum")))
-    total = _number(_tagged(log, "onoise_total", 1)[0][0], "onoise_total")
+    total = finite_number(_tagged(log, "onoise_total", 1)[0][0], "onoise_total")
     plot = read_plot(os.path.join(folder, "rnoise.raw"))
     ratio = model.resistor_noise_ratio(np.real(vector(plot, "onoise_spectrum"))[0],
                                        np.real(vector(plot, "inoise_spectrum"))[0], temp)

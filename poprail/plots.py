@@ -8,7 +8,7 @@ import matplotlib
 import numpy as np
 
 from . import model
-from .measure import find_edges, read_plot, vector, window_mean
+from .measure import find_edges, finite_number, read_plot, vector, window_mean
 from .model_bench import BAND, STEP, _edges
 from .settle_post import LEVEL_FRAC, WINDOW, _edge_start
 
@@ -49,12 +49,9 @@ def _text(path):
 
 def _number(text, what):
     try:
-        value = float(text)
-    except ValueError:
-        raise PlotError(f"{what}: {text!r} is no number") from None
-    if not math.isfinite(value):
-        raise PlotError(f"{what} is not finite")
-    return value
+        return finite_number(text, what)
+    except ValueError as e:
+        raise PlotError(str(e)) from None
 
 
 def read_cmr(path):

@@ -198,3 +198,11 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(Exception):
         model_bench.evaluate(str(tmp_path), "", {"mid": 0.9}, {}, [], 27)
+
+
+def test_finite_number():
+    from poprail.measure import finite_number
+    assert finite_number("1.25e-3", "gm") == 1.25e-3
+    for text in ("1.2E", "nan", "inf", ""):
+        with pytest.raises(ValueError, match="onoise_total"):
+            finite_number(text, "onoise_total")
