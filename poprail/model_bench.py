@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import model
-from .measure import finite_number, read_plot, slew_rate, vector, worst
+from .measure import find_edges, finite_number, read_plot, slew_rate, vector, worst
 from .settle_post import measure as measure_step
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -203,7 +203,7 @@ def parameter_deck(header, netlist, vdd, found):
               "noise v(rtest) irtest dec 10 100 10k", "setplot previous",
               "write rnoise.raw onoise_spectrum inoise_spectrum",
               "", "echo model: parameters done", ".endc", ".end", ""]
-    return "\n".join(lines), levels
+    return "\n".join(lines)
 
 
 def step_deck(header, netlist):
@@ -237,16 +237,17 @@ def avt_of(kind):
 
 
 def _edges(plot):
+    """Slew rate of each edge of the slewing run, {"rise": V/s, "fall": V/s}."""
     t, src, out = (np.real(vector(plot, n)) for n in ("time", "v(vsrc)", "v(out)"))
-    lo, hi = float(src.min()), float(src.max())
-    if hi == lo:
-        raise BenchError("the slewing run has no step")
-    rises = t[np.flatnonzero((src[1:] > (lo + hi) / 2) & (src[:-1] <= (lo + hi) / 2))]
-    falls = t[np.flatnonzero((src[1:] < (lo + hi) / 2) & (src[:-1] >= (lo + hi) / 2))]
-    if rises.size != 1 or falls.size != 1:
+    edges = find_edges(t, src)
+    if sorted(d for _, d in edges) != [-1, 1]:
         raise BenchError("the slewing run wants one rising and one falling edge")
-    return {"rise": slew_rate(t, out, rises[0], lo, hi),
-            "fall": slew_rate(t, out, falls[0], hi, lo)}
+    lo, hi = float(src.min()), float(src.max())
+    rates = {}
+    for t0, d in edges:
+        start, end = (lo, hi) if d > 0 else (hi, lo)
+        rates["rise" if d > 0 else "fall"] = slew_rate(t, out, t0, start, end)
+    return rates
 
 
 def evaluate(folder, log, levels, groups, found, temp):
@@ -267,20 +268,17 @@ def evaluate(folder, log, levels, groups, found, temp):
     errors = {edge: 100 * abs(settle[edge] - tran[edge]) / tran[edge] for edge in settle}
 
     # offset spread from the DC sensitivities
-    gm = {}
+    gm, shifts, out = {}, {}, {}
     for level in levels:
-        plot = read_plot(os.path.join(folder, f"op_{level}.raw"))
+        op = read_plot(os.path.join(folder, f"op_{level}.raw"))
         for k, (path, subckt, name, kind, nets, w, l) in enumerate(found):
-            gm[level, k] = float(np.real(vector(plot, f"@m.{path}.{name}.m{kind}[gm]"))[0])
-    shifts, out = {}, {}
-    for level in levels:
+            gm[level, k] = float(np.real(vector(op, f"@m.{path}.{name}.m{kind}[gm]"))[0])
         swept = np.real(vector(read_plot(os.path.join(folder, f"sense_{level}.raw")), "v(out)"))
         if swept.size != len(groups) + 1 or not np.all(np.isfinite(swept)):
             raise BenchError(f"the sensitivity sweep at {level} has {swept.size} points, "
                              f"not {len(groups) + 1}")
         out[level] = swept[0]
-        held = float(np.real(vector(read_plot(os.path.join(folder, f"op_{level}.raw")),
-                                    "v(out)"))[0])
+        held = float(np.real(vector(op, "v(out)"))[0])
         if abs(held - out[level]) > 100e-6:
             raise BenchError(f"the sensitivity run puts OUT at {out[level]:.6f} V at {level}, "
                              f"the parameter run at {held:.6f} V")
@@ -362,8 +360,9 @@ def main():
         sensed = os.path.join(folder, "sensed.spice")
         with open(sensed, "w") as f:
             f.write(sensed_netlist(text, groups))
-        deck, levels = parameter_deck(env["HEADER"], env["NETLIST"], vdd, found)
-        log = _ngspice(deck, folder, "parameters")
+        levels = _levels(vdd)
+        log = _ngspice(parameter_deck(env["HEADER"], env["NETLIST"], vdd, found), folder,
+                       "parameters")
         for level, v in levels.items():
             nodeset = os.path.join(folder, f"nodeset_{level}.inc")
             with open(nodeset, "w") as f:
