@@ -302,9 +302,9 @@ def loop_figures(freq, loop):
 
 
 def gbw_asymptote(freq, loop, ugf_hz):
-    """(GBW in Hz, phase in deg at that frequency) of a loop gain: the median of |L| f from
-    ugf/30 to ugf/3, where a dominant-pole loop falls at 20 dB/decade. The Miller zero lifts
-    |L| near the unity-gain frequency, so the asymptote is read well below it."""
+    """GBW in Hz of a loop gain: the median of |L| f from ugf/30 to ugf/3, where a
+    dominant-pole loop falls at 20 dB/decade. The Miller zero lifts |L| near the unity-gain
+    frequency, so the asymptote is read well below it."""
     freq = np.real(np.asarray(freq)).astype(float)
     loop = np.asarray(loop, complex)
     band = (freq >= ugf_hz / 30) & (freq <= ugf_hz / 3)
@@ -314,8 +314,7 @@ def gbw_asymptote(freq, loop, ugf_hz):
     gbw = float(np.median(np.abs(loop[band]) * freq[band]))
     if not freq[0] < gbw < freq[-1]:
         raise ValueError(f"the GBW, {gbw:.4g} Hz, lies outside the sweep")
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    return gbw, float(np.interp(math.log10(gbw), np.log10(freq), phase))
+    return gbw
 
 
 def slew_rate(t, y, t0, initial, final):

@@ -22,7 +22,7 @@ class Loop:
         """GBW from the -20 dB/decade asymptote, and p2 from the phase margin at the
         unity-gain frequency: PM = 90 deg - atan(f_u/p2)."""
         gain_db, ugf_hz, pm_deg = loop_figures(freq, loop)
-        gbw_hz, _ = gbw_asymptote(freq, loop, ugf_hz)
+        gbw_hz = gbw_asymptote(freq, loop, ugf_hz)
         if not 0 < pm_deg < 90:
             raise ValueError(f"a phase margin of {pm_deg:.4g} deg gives no second pole")
         return cls(gain_db, gbw_hz, ugf_hz * math.tan(math.radians(pm_deg)))

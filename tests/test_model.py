@@ -40,7 +40,7 @@ def test_gbw_asymptote_below_a_zero():
     loop = two_pole(FREQ, 1e4, 20e6, 60e6) * (1 + s / (2 * math.pi * 40e6))
     ugf = loop_figures(FREQ, loop)[1]
     assert ugf > 21e6
-    gbw, _ = gbw_asymptote(FREQ, loop, ugf)
+    gbw = gbw_asymptote(FREQ, loop, ugf)
     assert gbw == pytest.approx(20e6, rel=0.03)
 
 
