@@ -91,16 +91,18 @@ PDK_ROOT, Python 3.11) two commands do all the set-up:
 `make` builds the gm/ID tables (sizing/lut.py, about 30 s), runs the sizing procedure
 (sizing/size.py), which writes the device sizes into spice/, draws the core, and then runs
 each bench at tt, on the extracted core where signoff/poprail.toml simulates it (about 18
-minutes, most of it the common-mode sweep and the 40 mismatch samples).
+minutes before the model bench was added, most of it the common-mode sweep and the 40
+mismatch samples; the model bench took about 4 more minutes at tt on its own).
 `make layout` draws the core into build/layout/poprail.gds (a few seconds in Magic), and
 `make layout-png` renders doc/layout.png from it. `make crossings` runs the short benches at
 the supply, temperature and passive crossings (doc/crossings.md), outside CI.
 `make plots` draws the datasheet's curves into doc/ from the run folders of the last
 `signoff run signoff/poprail.toml`, outside CI.
-`make test` is what CI runs (.ci/run). On clean clones with an empty HOME, .ci/run took 23
-minutes on 8 cores (138 CPU-minutes) at commit 993ff4d and 27 minutes (157 CPU-minutes) at
-commit e44b3df, most of it the 160 mismatch
-samples and the common-mode sweeps on the extracted core. Each sweep took 12 to 15 minutes a
+`make test` is what CI runs (.ci/run). On clean clones with an empty HOME, .ci/run took 27
+minutes on 8 cores (157 CPU-minutes) at commit e44b3df, before the model, and 29 and 26
+minutes (186 and 167 CPU-minutes) at commits 95e84aa and b731250, with the model bench at four
+corners (about 4 CPU-minutes a corner). Most of the time goes to the 160 mismatch samples and
+the common-mode sweeps on the extracted core. Each sweep took 12 to 15 minutes a
 corner with all cores busy, which sets the length of CI.
 Python needs numpy, pytest and matplotlib (requirements.txt). The
 raw-file reader in poprail/measure.py is our own, so no SPICE parsing library is needed.

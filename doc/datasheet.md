@@ -11,7 +11,7 @@ Each output gate has its own Miller capacitor (cap_mim_m3_1, 1.1 pF) with a null
 Figures in this sheet carry their source. Extracted figures come from the core drawn by
 layout/poprail.tcl and extracted by Magic with capacitance only, and model figures from
 poprail/model.py. Unless a row says otherwise, they are from `signoff run signoff/poprail.toml`
-on commit 95e84aa, whose circuit and layout are those of every commit since e44b3df.
+on commit b731250, whose circuit and layout are those of every commit since e44b3df.
 
 ## Pins
 
@@ -161,7 +161,7 @@ systematic error of the operating point (finite gain included) as its mean and s
 v_n together as its spread. The settled error of a whole step takes the difference of the
 sensitivities at its two levels and the noise of both samples.
 
-Per corner, from the model bench of `signoff run signoff/poprail.toml` on commit 95e84aa
+Per corner, from the model bench of `signoff run signoff/poprail.toml` on commit b731250
 (the extracted core):
 
 | figure | tt | ss_1v70_m40 | ff_1v95_85 | ss_1v70_m40_lowrc |
@@ -195,7 +195,8 @@ from which the offset mostly cancels, is within 250 uV in about half of them.
 ## Curves
 
 All curves are from the extracted layout and come from `make plots`, which reads the run
-folders of `signoff run signoff/poprail.toml` (poprail/plots.py).
+folders of `signoff run signoff/poprail.toml` (poprail/plots.py), here those of the run on
+commit b731250.
 
 ![loop gain](loop_gain.png)
 
