@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 from . import model
-from .measure import find_edges, finite_number, read_plot, slew_rate, vector, worst
-from .settle_post import measure as measure_step
+from .measure import finite_number, read_plot, slew_rate, vector, worst
+from .settle_post import measure as measure_step, segments
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "poprail"
@@ -239,14 +239,11 @@ def avt_of(kind):
 def _edges(plot):
     """Slew rate of each edge of the slewing run, {"rise": V/s, "fall": V/s}."""
     t, src, out = (np.real(vector(plot, n)) for n in ("time", "v(vsrc)", "v(out)"))
-    edges = find_edges(t, src)
-    if sorted(d for _, d in edges) != [-1, 1]:
-        raise BenchError("the slewing run wants one rising and one falling edge")
     lo, hi = float(src.min()), float(src.max())
     rates = {}
-    for t0, d in edges:
-        start, end = (lo, hi) if d > 0 else (hi, lo)
-        rates["rise" if d > 0 else "fall"] = slew_rate(t, out, t0, start, end)
+    for name, t0, _, _ in segments(t, src):
+        start, end = (lo, hi) if name == "rise" else (hi, lo)
+        rates[name] = slew_rate(t, out, t0, start, end)
     return rates
 
 

@@ -8,9 +8,9 @@ import matplotlib
 import numpy as np
 
 from . import model
-from .measure import find_edges, finite_number, read_plot, vector, window_mean
+from .measure import finite_number, read_plot, vector, window_mean
 from .model_bench import BAND, STEP, _edges
-from .settle_post import LEVEL_FRAC, WINDOW, _edge_start
+from .settle_post import WINDOW, segments
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402, after the backend is chosen
@@ -148,23 +148,14 @@ def edge_errors(t, src, out):
     """Per edge ("rise", "fall"): (time of the source's midpoint crossing, times to the next
     edge, v(out) minus its final value there). The final value is the one the settle bench
     takes, the mean of the last 10 ns before the next edge starts or the record ends."""
+    found = {}
     try:
-        edges = find_edges(t, src)
-    except ValueError as e:
-        raise PlotError(f"step: {e}") from None
-    if sorted(d for _, d in edges) != [-1, 1]:
-        raise PlotError("the step wants exactly one rising and one falling source edge")
-    lo, hi = float(src.min()), float(src.max())
-    try:
-        starts = [_edge_start(t, src, t0, lo if d > 0 else hi, LEVEL_FRAC * (hi - lo))
-                  for t0, d in edges]
-        found = {}
-        for (t0, d), end in zip(edges, starts[1:] + [t[-1]]):
+        for name, t0, _, end in segments(t, src):
             final = window_mean(t, out, end - WINDOW, end)
             keep = (t > t0) & (t <= end)
             times = np.concatenate(([t0], t[keep]))
             values = np.concatenate(([np.interp(t0, t, out)], out[keep]))
-            found["rise" if d > 0 else "fall"] = (t0, times, values - final)
+            found[name] = (t0, times, values - final)
     except ValueError as e:
         raise PlotError(f"step: {e}") from None
     return found

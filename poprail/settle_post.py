@@ -39,26 +39,36 @@ def _edge_start(t, v, t_mid, level, tol):
     return t[ok[-1]]
 
 
-def measure(plot):
-    """Figures of one settle plot as a list of (name, value) in print order."""
-    t, src, out = (vector(plot, n) for n in ("time", "v(vsrc)", "v(out)"))
-    if plot["complex"]:
-        raise ValueError("settle.raw holds a complex plot, not a transient")
+def segments(t, src):
+    """[(name, t0, start, end)] of the one rising and one falling edge of a step source: t0 is
+    the midpoint crossing, start the last time the source was still at its level before it,
+    and end the start of the next edge or the end of the record."""
     edges = find_edges(t, src)
     kinds = sorted(d for _, d in edges)
     if kinds != [-1, 1]:
         raise ValueError(f"want exactly one rising and one falling source edge, found "
                          f"{kinds.count(1)} rising and {kinds.count(-1)} falling")
     lo, hi = float(src.min()), float(src.max())
-    band, tol = BAND_FRAC * (hi - lo), LEVEL_FRAC * (hi - lo)
+    tol = LEVEL_FRAC * (hi - lo)
     starts = [_edge_start(t, src, tm, lo if d > 0 else hi, tol) for tm, d in edges]
     ends = starts[1:] + [t[-1]]
+    return [("rise" if d > 0 else "fall", t0, start, end)
+            for (t0, d), start, end in zip(edges, starts, ends)]
+
+
+def measure(plot):
+    """Figures of one settle plot as a list of (name, value) in print order."""
+    t, src, out = (vector(plot, n) for n in ("time", "v(vsrc)", "v(out)"))
+    if plot["complex"]:
+        raise ValueError("settle.raw holds a complex plot, not a transient")
+    edges = segments(t, src)
+    band = BAND_FRAC * (float(src.max()) - float(src.min()))
+    starts = [start for _, _, start, _ in edges]
     if starts[0] - WINDOW < t[0]:
         raise ValueError(f"need {WINDOW * 1e9:g} ns of record before the first edge")
     initial = window_mean(t, out, starts[0] - WINDOW, starts[0])
     settle, over = {}, {}
-    for (t0, d), end in zip(edges, ends):
-        name = "rise" if d > 0 else "fall"
+    for name, t0, _, end in edges:
         if end - 2 * WINDOW <= t0:
             raise ValueError(f"{name}: segment shorter than {2 * WINDOW * 1e9:g} ns")
         final = window_mean(t, out, end - WINDOW, end)
