@@ -101,7 +101,7 @@ the supply, temperature and passive crossings (doc/crossings.md), outside CI.
 `make test` is what CI runs (.ci/run). On clean clones with an empty HOME, .ci/run took 27
 minutes on 8 cores (157 CPU-minutes) at commit e44b3df, before the model, and 29 and 26
 minutes (186 and 167 CPU-minutes) at commits 95e84aa and b731250, with the model bench at four
-corners (about 4 CPU-minutes a corner). Most of the time goes to the 160 mismatch samples and
+corners (about 4 CPU-minutes a corner), and 26 minutes (167 CPU-minutes) at d6ae52c. Most of the time goes to the 160 mismatch samples and
 the common-mode sweeps on the extracted core. Each sweep took 12 to 15 minutes a
 corner with all cores busy, which sets the length of CI.
 Python needs numpy, pytest and matplotlib (requirements.txt). The
