@@ -3,6 +3,7 @@
 set layout_dir [file dirname [file normalize [info script]]]
 set blocks {pr_bias pr_input pr_fold pr_classab pr_output}
 source [file join $layout_dir netlist.tcl]
+source [file join $layout_dir rows.tcl]
 foreach block $blocks {
     source [file join $layout_dir $block.tcl]
 }

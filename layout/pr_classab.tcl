@@ -2,25 +2,16 @@
 
 namespace eval pr_classab {
 
-    proc snap {value} {
-        return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-    }
-
-    proc rect {layer x1 y1 x2 y2} {
-        box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-        paint $layer
-    }
-
     # met2 bar over {y1 y2} from x1 to x2
     proc bar {span x1 x2} {
-        rect metal2 $x1 [lindex $span 0] $x2 [lindex $span 1]
+        rows::rect metal2 $x1 [lindex $span 0] $x2 [lindex $span 1]
     }
 
     # via1 with its met1 pad long in y and its met2 pad long in x
     proc via1 {x y} {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
-        rect metal2 [expr {$x - 0.19}] [expr {$y - 0.13}] [expr {$x + 0.19}] [expr {$y + 0.13}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        rows::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+        rows::rect metal2 [expr {$x - 0.19}] [expr {$y - 0.13}] [expr {$x + 0.19}] [expr {$y + 0.13}]
+        rows::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 
     # via2 from a met2 bar {y1 y2} up to a stub of this width centred on x
@@ -29,7 +20,7 @@ namespace eval pr_classab {
         set half [expr {max(0.14, ($y2 - $y1) / 2.0 - 0.05)}]
         set yc [expr {($y1 + $y2) / 2.0}]
         bar $span [expr {$x - $width / 2.0 - 0.05}] [expr {$x + $width / 2.0 + 0.05}]
-        rect via2 [expr {$x - $width / 2.0 + 0.05}] [expr {$yc - $half}] \
+        rows::rect via2 [expr {$x - $width / 2.0 + 0.05}] [expr {$yc - $half}] \
             [expr {$x + $width / 2.0 - 0.05}] [expr {$yc + $half}]
     }
 
@@ -37,9 +28,10 @@ namespace eval pr_classab {
     proc stub {net x width bottom top labels} {
         set x1 [expr {$x - $width / 2.0}]
         set x2 [expr {$x + $width / 2.0}]
-        rect metal3 $x1 $bottom $x2 $top
+        rows::rect metal3 $x1 $bottom $x2 $top
         if {$labels eq "ports"} {
-            box values [snap $x1]um [snap [expr {$top - 1.0}]]um [snap $x2]um [snap $top]um
+            box values [rows::snap $x1]um [rows::snap [expr {$top - 1.0}]]um \
+                [rows::snap $x2]um [rows::snap $top]um
             label $net FreeSans 0.2um 0 0 0 c metal3
             port make
         }
@@ -59,7 +51,7 @@ namespace eval pr_classab {
         set pmos [string match p* $model]
 
         select top cell
-        box position [snap $x]um [snap $y]um
+        box position [rows::snap $x]um [rows::snap $y]um
         magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf \
             topc 1 botc 0 guard 1 viagb 100
 
@@ -76,11 +68,11 @@ namespace eval pr_classab {
         set first [expr {$cx - $span / 2.0 + $pitch / 2.0}]
         set last [expr {$cx + $span / 2.0 - $pitch / 2.0}]
         set gate_low [expr {$high + ($pmos ? 0.205 : 0.16)}]
-        rect metal1 [expr {$first - $pad}] $gate_low [expr {$last + $pad}] [expr {$gate_low + 0.23}]
+        rows::rect metal1 [expr {$first - $pad}] $gate_low [expr {$last + $pad}] [expr {$gate_low + 0.23}]
         for {set finger 0} {$finger < $nf} {incr finger} {
             if {$finger % 6 == 0 || $finger == $nf - 1} {
                 set fx [expr {$first + $finger * $pitch}]
-                rect metal1 [expr {$fx - 0.15}] $gate_low [expr {$fx + 0.15}] [expr {$top + 0.67}]
+                rows::rect metal1 [expr {$fx - 0.15}] $gate_low [expr {$fx + 0.15}] [expr {$top + 0.67}]
                 via1 $fx [expr {$top + 0.48}]
             }
         }
@@ -98,7 +90,7 @@ namespace eval pr_classab {
             } else {
                 via1 $sx $source_y
                 if {$tie} {
-                    rect metal1 [expr {$sx - 0.115}] $y [expr {$sx + 0.115}] $low
+                    rows::rect metal1 [expr {$sx - 0.115}] $y [expr {$sx + 0.115}] $low
                 }
             }
         }
@@ -124,7 +116,7 @@ namespace eval pr_classab {
                 set bottom [expr {min($bottom, [lindex $span 0])}]
             }
             stub $net $x $width $bottom $top $labels
-            dict set ports $net [dict create x [snap [expr {$x - $x0}]] w $width]
+            dict set ports $net [dict create x [rows::snap [expr {$x - $x0}]] w $width]
         }
         return $ports
     }
@@ -139,14 +131,14 @@ proc draw_pr_classab {x0 y0 labels} {
     # separate wells on gp and fa (nwell.2a)
     set mtp [pr_classab::mos classab_MTP [dict get $devices XMTP] [expr {[dict get $map x2] + 1.8}] $pmos_y 1]
     set man_device [dict get $devices XMAN]
-    set nmos_width [expr {[dict get $man_device nf] * ([dict get $man_device l] + 0.29) + 1.14}]
+    set nmos_width [rows::span $man_device]
     set nmos_y [expr {$y0 + 1.8}]
     set man [pr_classab::mos classab_MAN $man_device [expr {[dict get $map cx] - $nmos_width / 2.0}] $nmos_y]
     set mtn [pr_classab::mos classab_MTN [dict get $devices XMTN] \
         [expr {[dict get $mtp cx] - $nmos_width / 2.0}] $nmos_y]
 
-    set width [pr_classab::snap [expr {[dict get $mtp x2] + 1.8 - $x0}]]
-    set height [pr_classab::snap [expr {[lindex [dict get $map gate] 1] + 2.1 - $y0}]]
+    set width [rows::snap [expr {[dict get $mtp x2] + 1.8 - $x0}]]
+    set height [rows::snap [expr {[lindex [dict get $map gate] 1] + 2.1 - $y0}]]
     set top [expr {$y0 + $height}]
     set centre [expr {$x0 + $width / 2.0}]
 
@@ -156,10 +148,10 @@ proc draw_pr_classab {x0 y0 labels} {
 
     # NMOS rings joined under the VSS stub
     set ring_bar [list [expr {$nmos_y - 0.2}] [expr {$nmos_y + 0.2}]]
-    pr_classab::rect metal1 [expr {[dict get $man cx] + [dict get $man ring] - 0.2}] [lindex $ring_bar 0] \
+    rows::rect metal1 [expr {[dict get $man cx] + [dict get $man ring] - 0.2}] [lindex $ring_bar 0] \
         [expr {[dict get $mtn cx] - [dict get $mtn ring] + 0.2}] [lindex $ring_bar 1]
     pr_classab::bar $ring_bar [expr {$centre - 1.0}] [expr {$centre + 1.0}]
-    pr_classab::rect via1 [expr {$centre - 0.9}] [expr {$nmos_y - 0.13}] [expr {$centre + 0.9}] [expr {$nmos_y + 0.13}]
+    rows::rect via1 [expr {$centre - 0.9}] [expr {$nmos_y - 0.13}] [expr {$centre + 0.9}] [expr {$nmos_y + 0.13}]
     set rings [dict create bar $ring_bar]
 
     # stubs

@@ -21,16 +21,11 @@ proc pr_fold::footprint {model w l nf} {
     return [list [expr {$nf * ($l + 0.29) + 1.14}] [expr {$w + ($pmos ? 1.31 : 1.26)}]]
 }
 
-proc pr_fold::snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
+# Coordinates here are from the block origin
 proc pr_fold::rect {layer x1 y1 x2 y2} {
     variable origin
     lassign $origin x0 y0
-    box values [snap [expr {$x0 + min($x1, $x2)}]]um [snap [expr {$y0 + min($y1, $y2)}]]um \
-        [snap [expr {$x0 + max($x1, $x2)}]]um [snap [expr {$y0 + max($y1, $y2)}]]um
-    paint $layer
+    rows::rect $layer [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
 }
 
 proc pr_fold::via1 {x y} {
@@ -100,7 +95,7 @@ proc pr_fold::place {name model w l nf x y gate} {
         dict set dev gate [list [expr {$low - 0.555}] [expr {$low - 0.155}]]
     }
 
-    box position [snap [expr {$x0 + $x}]]um [snap [expr {$y0 + $y}]]um
+    box position [rows::snap [expr {$x0 + $x}]]um [rows::snap [expr {$y0 + $y}]]um
     magic::gencell sky130::sky130_fd_pr__$model fold_$name w $w l $l nf $nf \
         topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}] guard 1 viagb 100
     return $dev
@@ -317,7 +312,7 @@ proc pr_fold::stub {net x y_land stub_width labels} {
         label $net FreeSans 0.2um 0 0 0 c metal3
         port make
     }
-    dict set ports $net [dict create x [snap $x] w $stub_width]
+    dict set ports $net [dict create x [rows::snap $x] w $stub_width]
 }
 
 # Rail pad: via1 on the trunk top, via2 just above it
@@ -361,7 +356,7 @@ proc draw_pr_fold {x0 y0 labels} {
     lassign [pr_fold::footprint $model(c1) $w(c1) $l(c1) $mc_nf] - ph_mc
     lassign [pr_fold::footprint $model(b1) $w(b1) $l(b1) [expr {2 * $nf(b1)}]] mb_width nh_mb
     lassign [pr_fold::footprint $model(d1) $w(d1) $l(d1) $nf(d1)] - nh_md
-    set width [pr_fold::snap [expr {2 * $core_x + max($ms_width, $mb_width)}]]
+    set width [rows::snap [expr {2 * $core_x + max($ms_width, $mb_width)}]]
     set center [expr {$width / 2}]
 
     # rows from the bottom up
@@ -370,7 +365,7 @@ proc draw_pr_fold {x0 y0 labels} {
     set y_mc [expr {$y_md + $nh_md + $well_gap}]
     set y_ms [expr {$y_mc + $mc_rows * ($ph_mc + $gap)}]
     set y_top [expr {$y_ms + $ms_rows * $ph_ms + ($ms_rows - 1) * $gap}]
-    set height [pr_fold::snap [expr {$y_top + 3.5}]]
+    set height [rows::snap [expr {$y_top + 3.5}]]
 
     # summing sources
     lassign $nets(s1) n1 vbp vdd

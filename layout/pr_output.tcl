@@ -11,7 +11,7 @@ namespace eval pr_output {
     # the y of its bottom and top pad centres and the ring's met1 {y1 y2}.
     proc resistor {name device x y} {
         select top cell
-        box position [pr_classab::snap $x]um [pr_classab::snap $y]um
+        box position [rows::snap $x]um [rows::snap $y]um
         magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name \
             w [dict get $device w] l [dict get $device l] guard 1 viagt 100
         set half [expr {[dict get $device l] / 2.0}]
@@ -23,10 +23,10 @@ namespace eval pr_output {
 
     # via1 (and via2) on a resistor pad
     proc pad_stack {x y {metal3 0}} {
-        pr_classab::rect metal2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-        pr_classab::rect via1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        rows::rect metal2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        rows::rect via1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
         if {$metal3} {
-            pr_classab::rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            rows::rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
         }
     }
 
@@ -34,7 +34,7 @@ namespace eval pr_output {
     # plate contact (a via3 column) lands on the left side.
     proc mim {name device x y mirror} {
         select top cell
-        box position [pr_classab::snap $x]um [pr_classab::snap $y]um
+        box position [rows::snap $x]um [rows::snap $y]um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name \
             w [dict get $device w] l [dict get $device l]
         if {$mirror} {
@@ -45,8 +45,8 @@ namespace eval pr_output {
 
     # met4 from the top plate up to a via3 at the stub's foot
     proc top_link {x plate_top foot} {
-        pr_classab::rect metal4 [expr {$x - 0.3}] [expr {$plate_top - 0.3}] [expr {$x + 0.3}] [expr {$foot + 0.5}]
-        pr_classab::rect via3 [expr {$x - 0.16}] [expr {$foot + 0.05}] [expr {$x + 0.16}] [expr {$foot + 0.37}]
+        rows::rect metal4 [expr {$x - 0.3}] [expr {$plate_top - 0.3}] [expr {$x + 0.3}] [expr {$foot + 0.5}]
+        rows::rect via3 [expr {$x - 0.16}] [expr {$foot + 0.05}] [expr {$x + 0.16}] [expr {$foot + 0.37}]
     }
 }
 
@@ -66,14 +66,14 @@ proc draw_pr_output {x0 y0 labels} {
     set rzp [pr_output::resistor output_RZP [dict get $devices XRZP] $rzp_x [expr {$y0 + 1.8}]]
     set rzn [pr_output::resistor output_RZN [dict get $devices XRZN] $rzn_x [expr {$y0 + 1.8}]]
     pr_output::mim output_CCN [dict get $devices XCCN] $ccn_x $plate_y 0
-    set width [pr_classab::snap [expr {$ccn_x + $plate_width + 1.5 - $x0}]]
+    set width [rows::snap [expr {$ccn_x + $plate_width + 1.5 - $x0}]]
 
     # bottom plate straps
-    set strap_y [pr_classab::snap [lindex [dict get $rzp pads] 0]]
+    set strap_y [rows::snap [lindex [dict get $rzp pads] 0]]
     foreach {resistor edge} [list $rzp [expr {$ccp_x + $plate_width}] $rzn $ccn_x] {
         set rx [dict get $resistor cx]
         pr_output::pad_stack $rx $strap_y 1
-        pr_classab::rect metal3 [expr {min($rx - 0.4, $edge - 0.2)}] [expr {$strap_y - 0.5}] \
+        rows::rect metal3 [expr {min($rx - 0.4, $edge - 0.2)}] [expr {$strap_y - 0.5}] \
             [expr {max($rx + 0.4, $edge + 0.2)}] [expr {$strap_y + 0.5}]
     }
 
@@ -90,7 +90,7 @@ proc draw_pr_output {x0 y0 labels} {
     set row2 [expr {[dict get $mp1 y2] + 1.5}]
     set mp2 [pr_classab::mos output_MP2 $mp_half [expr {$x0 + 1.8}] $row2 1]
     set mn [pr_classab::mos output_MN [dict get $devices XMN] [expr {$ccn_x + 2.0}] $row1 1]
-    pr_classab::rect nwell [expr {[dict get $mp1 x1] - 0.265}] [expr {$row1 - 0.265}] \
+    rows::rect nwell [expr {[dict get $mp1 x1] - 0.265}] [expr {$row1 - 0.265}] \
         [expr {[dict get $mp1 x2] + 0.265}] [expr {[dict get $mp2 y2] + 0.265}]
 
     set out_x [expr {[dict get $mp1 cx] - 5.0}]
@@ -103,24 +103,24 @@ proc draw_pr_output {x0 y0 labels} {
     set clp [pr_classab::mos output_CLP [dict get $devices XCLP] [expr {$ccn_x + 1.5}] $row2 1]
     set cln [pr_classab::mos output_CLN [dict get $devices XCLN] [expr {$gn_x - 4.0}] $row2 1]
 
-    set height [pr_classab::snap [expr {[lindex [dict get $mp2 gate] 1] + 2.17 - $y0}]]
+    set height [rows::snap [expr {[lindex [dict get $mp2 gate] 1] + 2.17 - $y0}]]
     set top [expr {$y0 + $height}]
 
     # OUT: MP1 and MN drains share one bar, the resistor tops rise to it
     pr_classab::bar [dict get $mp1 drain] [dict get $mp1 cx] [dict get $mn cx]
-    set out_y [pr_classab::snap [lindex [dict get $rzp pads] 1]]
+    set out_y [rows::snap [lindex [dict get $rzp pads] 1]]
     foreach resistor [list $rzp $rzn] {
         pr_output::pad_stack [dict get $resistor cx] $out_y
     }
-    pr_classab::rect metal2 [dict get $rzp cx] [expr {$out_y - 0.4}] [dict get $rzn cx] [expr {$out_y + 0.4}]
+    rows::rect metal2 [dict get $rzp cx] [expr {$out_y - 0.4}] [dict get $rzn cx] [expr {$out_y + 0.4}]
     set riser_x [expr {([dict get $rzp cx] + [dict get $rzn cx]) / 2.0}]
-    pr_classab::rect metal2 [expr {$riser_x - 0.2}] $out_y [expr {$riser_x + 0.2}] [lindex [dict get $mp1 drain] 1]
+    rows::rect metal2 [expr {$riser_x - 0.2}] $out_y [expr {$riser_x + 0.2}] [lindex [dict get $mp1 drain] 1]
 
     # resistor rings to the MN ring
     set ring [dict get $rzp ring]
-    pr_classab::rect metal1 [expr {[dict get $rzp cx] - 1.0}] [lindex $ring 0] [expr {$rail_x + 0.4}] [lindex $ring 1]
-    pr_classab::rect metal1 $rail_x [lindex $ring 0] [expr {$rail_x + 0.4}] [expr {$row1 + 0.2}]
-    pr_classab::rect metal1 $rail_x [expr {$row1 - 0.2}] [expr {[dict get $mn cx] - [dict get $mn ring] + 0.2}] \
+    rows::rect metal1 [expr {[dict get $rzp cx] - 1.0}] [lindex $ring 0] [expr {$rail_x + 0.4}] [lindex $ring 1]
+    rows::rect metal1 $rail_x [lindex $ring 0] [expr {$rail_x + 0.4}] [expr {$row1 + 0.2}]
+    rows::rect metal1 $rail_x [expr {$row1 - 0.2}] [expr {[dict get $mn cx] - [dict get $mn ring] + 0.2}] \
         [expr {$row1 + 0.2}]
 
     # gp: MP gates and the CLP drain, VDD: MP2 and CLP sources

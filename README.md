@@ -143,6 +143,12 @@ sizes are read from spice/ when the layout is built, so a resized block is redra
 sizes. The plan placed the devices in four rows across the blocks; one row of blocks keeps each
 block's matching local and needs no router.
 
+The bias block and the input pairs are rows of generated transistors, and both are drawn with
+the helpers in layout/rows.tcl. It places a row, straps each device and routes the channel
+between two rows with one metal2 track a net. The summing stage, the class-AB pair and the
+output stage strap their devices in their own ways, so they keep their own device helpers and
+use only its snap, rect and span.
+
 | matched devices | drawing |
 |---|---|
 | input pairs MN1/MN2 and MP1/MP2 | cross-quads (A B over B A) from two halves of each device, a dummy at each row end |
@@ -167,7 +173,7 @@ R5.2).
 | sizing/ | lut.py (gm/ID tables from ngspice sweeps) and size.py (the settling-budget procedure) |
 | benches/ | plain ngspice decks: ac, settle, cmr, mc, iq, wake, cascodes, headroom, and rz for the design review (`make review`); model.inc, the circuit of the model bench; the crossing configurations |
 | poprail/ | measurement package (raw files, settling time, overshoot, loop figures, worst picks), bench post scripts, the settling model (model.py) with its bench (model_bench.py), and the datasheet plots (plots.py) |
-| layout/ | the drawing script of the core (poprail.tcl), one file a block, netlist.tcl (sizes from spice/) and render.py (the PNG) |
+| layout/ | the drawing script of the core (poprail.tcl), one file a block, rows.tcl (helpers shared by the blocks), netlist.tcl (sizes from spice/) and render.py (the PNG) |
 | tests/ | pytest; cases/ holds inputs we write, faults/ the planted faults |
 | signoff/ | poprail.toml, poprail_core.toml, poprail_schematic.toml, the locked copies of the limits, and pending |
 | doc/ | datasheet.md with its curves, design_review.rst, failures.md, crossings.md and layout.png |
