@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/poprail.gds
 
-.PHONY: all lut size size-check layout layout-png benches table test pytest signoff review crossings plots clean
+.PHONY: all lut size size-check layout layout-png benches table test pytest signoff review crossings corners plots clean
 
 all: size benches table
 
@@ -76,13 +76,22 @@ review:
 	signoff sim $(SCHEMATIC) rz --corner ff_1v95_85
 	signoff sim $(SCHEMATIC) rz --corner ss_1v70_m40_lowrc
 
-# supply, temperature and passive crossings, outside CI (doc/crossings.md)
-crossings: $(LAYOUT)
+# sign-off configurations kept out of CI, each with its results recorded in doc/
+define run_outside
 	@mkdir -p build
-	@set -e; for config in crossings crossings_schematic; do \
+	@set -e; for config in $(1); do \
 	  signoff run benches/$$config.toml | tee build/$$config.log; \
 	  tail -n 1 build/$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
+endef
+
+# supply, temperature and passive crossings (doc/crossings.md)
+crossings: $(LAYOUT)
+	$(call run_outside,crossings crossings_schematic)
+
+# mismatch at tt and ff_1v95_85 (doc/datasheet.md)
+corners: $(LAYOUT)
+	$(call run_outside,corners)
 
 clean:
 	rm -rf build
