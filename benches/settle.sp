@@ -1,13 +1,17 @@
 poprail step settling about mid-supply
 .include spice/poprail.spice
+.param vcentre = {vdd/2}
 .include benches/step.inc
 
 .control
 set num_threads=1
 set filetype=binary
-save vsrc out
+save vsrc out vdd#branch vref#branch
 tran 0.2n $&tstop 0 0.2n
-write settle.raw time v(vsrc) v(out)
+
+* supply current with the 10 uA into IBIAS, as the iq bench counts it
+let idd = -(i(vdd) + i(vref))
+write settle.raw time v(vsrc) v(out) idd
 
 * slew rates from 20 % to 80 % of each step
 let t20r = -1

@@ -1,4 +1,5 @@
-* poprail step stimulus, shared by the settling and cascode benches
+* poprail step stimulus, shared by the step benches
+* The deck sets vcentre, the step's centre, before it includes this file.
 
 * tighter than the default, for a 250 uV band
 .option reltol=1e-4
@@ -7,12 +8,13 @@
 .param tinit = 300n
 .param tsegment = 600n
 .param tedge = 1n
-.param vlow = {vdd/2 - 0.25}
-.param vhigh = {vdd/2 + 0.25}
+.param vstep = 0.5
+.param vlow = {vcentre - vstep/2}
+.param vhigh = {vcentre + vstep/2}
 .csparam tstop = {tinit + 2*tsegment}
 .csparam tfall = {tinit + tsegment}
-.csparam v20 = {vdd/2 - 0.15}
-.csparam v80 = {vdd/2 + 0.15}
+.csparam v20 = {vcentre - 0.3*vstep}
+.csparam v80 = {vcentre + 0.3*vstep}
 
 * supplies and power-down
 Vdd vdd 0 {vdd}

@@ -11,6 +11,13 @@ poprail wake-up from power-down
 .csparam tpdstart = {twake - twindow}
 .csparam tpdend = {twake}
 
+* OUT held near each rail in power-down
+.param margin = 0.15
+.csparam hold_low = {margin}
+.csparam hold_high = {vdd - margin}
+.csparam tholdstart = {twake - 2*twindow}
+.csparam tholdend = {twake - twindow}
+
 * supplies
 Vdd vdd 0 {vdd}
 
@@ -21,8 +28,15 @@ Vpd pd 0 PWL(0 {vdd} {twake} {vdd} {twake + 1n} 0)
 Vsrc vsrc 0 {vdd/2}
 Rsrc vsrc inp 1k
 
-Xdut inp inn out ibias pd vdd 0 poprail
+Xdut inp inn outpin ibias pd vdd 0 poprail
 Vfeedback out inn 0
+
+* ammeter in the output pin, so that the load's own current is not counted
+Vsense outpin out 0
+
+* holds OUT through 1 ohm once altered; 1 Tohm, a few pA, in the wake-up run
+Rhold out hold 1e12
+Vhold hold 0 0
 
 * load
 Cload out 0 5p
@@ -39,8 +53,9 @@ XMrefout ibias refgate vref vref sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.4 as=2
 .control
 set num_threads=1
 set filetype=binary
-save pd out inp ibias vdd#branch
+save pd out inp ibias vdd#branch vsense#branch
 tran 1n $&tfinal 0 1n
+write wake.raw time v(pd) v(out) v(inp)
 
 * power-down figures just before PD falls
 let supply = -i(vdd)
@@ -55,6 +70,28 @@ end
 let idd_pd_ua = idd_pd_a*1e6
 print idd_pd_ua
 
-write wake.raw time v(pd) v(out) v(inp)
+* current that OUT sources into the bench with PD high and OUT held near each rail
+alter rhold = 1
+alter vhold dc = $&hold_low
+tran 1n $&tpdend 0 1n
+let iout_pd_low_a = -1e30
+meas tran iout_pd_low_a avg i(vsense) from=$&tholdstart to=$&tholdend
+if iout_pd_low_a = -1e30
+  echo "error: no output current in power-down with OUT low"
+  quit 1
+end
+let iout_pd_low_ua = iout_pd_low_a*1e6
+print iout_pd_low_ua
+
+alter vhold dc = $&hold_high
+tran 1n $&tpdend 0 1n
+let iout_pd_high_a = -1e30
+meas tran iout_pd_high_a avg i(vsense) from=$&tholdstart to=$&tholdend
+if iout_pd_high_a = -1e30
+  echo "error: no output current in power-down with OUT high"
+  quit 1
+end
+let iout_pd_high_ua = iout_pd_high_a*1e6
+print iout_pd_high_ua
 .endc
 .end

@@ -14,6 +14,7 @@ from .settle_post import measure as measure_step, segments
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "poprail"
 STEP = 0.5
+END_INSET = 0.4
 BAND = 5e-4 * STEP
 SENSE_CURRENT = 1e-6
 NOISE_BAND = (10.0, 1e9)
@@ -116,7 +117,7 @@ def sensed_netlist(text, groups):
 
 # decks
 
-def _ngspice(deck, folder, name):
+def _ngspice(deck, folder, name, tag="model"):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
         f.write(deck)
@@ -126,7 +127,7 @@ def _ngspice(deck, folder, name):
         done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=err)
     with open(os.path.join(folder, name + ".log")) as f:
         text = f.read()
-    if done.returncode != 0 or f"model: {name} done" not in text:
+    if done.returncode != 0 or f"{tag}: {name} done" not in text:
         tail = "\n".join(text.splitlines()[-15:])
         raise BenchError(f"ngspice {name}.sp failed (exit {done.returncode}):\n{tail}")
     return text
@@ -134,6 +135,11 @@ def _ngspice(deck, folder, name):
 
 def _levels(vdd):
     return {"mid": vdd / 2, "rise": vdd / 2 + STEP / 2, "fall": vdd / 2 - STEP / 2}
+
+
+def _loop_levels(vdd):
+    """The step's three levels and the centres of the steps at the ends of the output range."""
+    return {**_levels(vdd), "low": END_INSET, "high": vdd - END_INSET}
 
 
 def _head(title, header, netlist):
@@ -181,7 +187,7 @@ def parameter_deck(header, netlist, vdd, found):
     lines += ["delete all", "save all"]
 
     # loop gain at each level, Tian's two injections
-    for level, v in levels.items():
+    for level, v in _loop_levels(vdd).items():
         lines += ["", f"* loop gain, {level}", f"alter vsrc dc = {v:.6g}",
                   "alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0", "ac dec 50 1 1g",
                   "set voltage_run = $curplot", "alter @vprobe[acmag] = 0",
@@ -209,7 +215,7 @@ def parameter_deck(header, netlist, vdd, found):
 def step_deck(header, netlist):
     return "\n".join([
         "poprail model: the transistor step", f".include {header}", f".include {netlist}",
-        f".include {ROOT}/benches/step.inc", "", ".control", "set num_threads=1",
+        ".param vcentre = {vdd/2}", f".include {ROOT}/benches/step.inc", "", ".control", "set num_threads=1",
         "set filetype=binary", "save vsrc out", "tran 0.2n $&tstop 0 0.2n",
         "write step.raw time v(vsrc) v(out)", "echo model: step done", ".endc", ".end", ""])
 
@@ -247,12 +253,20 @@ def _edges(plot):
     return rates
 
 
+def gbw_figures(loops):
+    """GBW in MHz at each of the five levels, and the least of them."""
+    names = ("mid", "rise", "fall", "low", "high")
+    gbw = {name: loops[name].gbw_hz / 1e6 for name in names}
+    return [(f"gbw_{name}_mhz", gbw[name]) for name in names] + \
+        [("gbw_min_mhz", worst(gbw, larger_is_worse=False)[1])]
+
+
 def evaluate(folder, log, levels, groups, found, temp):
     figures = []
 
-    # loop at each level
+    # loop at each level and at both ends
     loops = {}
-    for level in levels:
+    for level in list(levels) + ["low", "high"]:
         plot = read_plot(os.path.join(folder, f"loop_{level}.raw"))
         loops[level] = model.Loop.from_probe(vector(plot, "frequency"), vector(plot, "loop"))
 
@@ -324,10 +338,7 @@ def evaluate(folder, log, levels, groups, found, temp):
         ("settle_rise_ns", settle["rise"]), ("settle_fall_ns", settle["fall"]),
         ("tran_rise_ns", tran["rise"]), ("tran_fall_ns", tran["fall"]),
         ("slew_rise_vus", slews["rise"] / 1e6), ("slew_fall_vus", slews["fall"] / 1e6),
-        ("gbw_mid_mhz", loops["mid"].gbw_hz / 1e6),
-        ("gbw_rise_mhz", loops["rise"].gbw_hz / 1e6),
-        ("gbw_fall_mhz", loops["fall"].gbw_hz / 1e6),
-        ("gbw_min_mhz", min(lp.gbw_hz for lp in loops.values()) / 1e6),
+        *gbw_figures(loops),
         ("p2_mid_mhz", loops["mid"].p2_hz / 1e6),
         ("gain_mid_db", loops["mid"].gain_db),
         ("offset_sigma_mv", sigma["mid"] * 1e3),

@@ -28,7 +28,7 @@ SOURCE = "extracted layout"
 WIDTH, HEIGHT, TALL, DPI = 6, 4, 5, 100
 STEP_VIEW_NS = (-10, 150)
 
-POINT = re.compile(r"point vcm (\S+) gain (\S+) pm (\S+)")
+POINT = re.compile(r"point vcm (\S+) gain (\S+) pm (\S+) ugf (\S+)")
 SWEPT = re.compile(r"points swept (\d+)")
 OFFSET = re.compile(r"vos_mv\s*=\s*(\S+)")
 
@@ -55,7 +55,7 @@ def _number(text, what):
 
 
 def read_cmr(path):
-    """(common mode in V, open-loop gain in dB) from the cmr bench's run.log."""
+    """(common mode in V, open-loop gain in dB) from the cmr bench's command.log."""
     vcm, gain, swept = [], [], None
     for number, line in enumerate(_text(path).splitlines(), 1):
         line = line.strip()
@@ -72,7 +72,7 @@ def read_cmr(path):
                 raise PlotError(f"{where}: garbled line {line!r}")
             swept = int(match.group(1))
     if not vcm:
-        raise PlotError(f"{path}: no 'point vcm ... gain ... pm ...' lines")
+        raise PlotError(f"{path}: no 'point vcm ... gain ... pm ... ugf ...' lines")
     if swept is None:
         raise PlotError(f"{path}: no 'points swept' line, so the sweep did not finish")
     if swept != len(vcm):
@@ -201,7 +201,7 @@ def collect(root):
         folder = os.path.join(root, "model", corner)
         data["loop"][corner] = read_loop(folder, "mid")
         data["noise"][corner] = read_noise(folder)
-        data["cmr"][corner] = read_cmr(os.path.join(root, "cmr", corner, "run.log"))
+        data["cmr"][corner] = read_cmr(os.path.join(root, "cmr", corner, "command.log"))
     folder = os.path.join(root, "model", STEP_CORNER)
     data["step"] = read_step(folder)
     tau = np.linspace(0, STEP_VIEW_NS[1] * 1e-9, 3001)

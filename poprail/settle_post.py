@@ -1,33 +1,17 @@
-"""Post script for the settling bench: python3 -m poprail.settle_post [settle.raw | folder]
-
-Reads settle.raw ($SIGNOFF_DIR, else the current folder, unless a path is given) with
-`time`, `v(vsrc)` (the step source) and `v(out)`; the source makes one rising and one
-falling step. Per edge: t0 = the source's midpoint crossing; final = time-weighted mean of
-v(out) over the last 10 ns before the next edge starts (the source leaves its level by 1 %
-of its swing) or the end of the record; band = 0.05 % of the source swing. An edge counts as
-settled only if v(out) stays in the band over that whole 10 ns window and the window's mean
-differs from the mean of the 10 ns before it by no more than the band (no slow drift); so
-each segment must run at least 20 ns past its edge, and the record must hold 10 ns before the
-first edge (out's level there is the first edge's initial value for the overshoot).
-Prints rise_ns, fall_ns, worst_ns, overshoot_pct (the larger edge's).
-
-Every vector typed `current` whose name starts with `i(` or `@` (e.g. `i(vcas)`,
-`i(@m.xamp.xm5[id])`) also gives `<short>_min_ua = <least value over the record, uA>`;
-<short> is the name without `i(...)`, lower case, runs of other characters than a-z 0-9 as
-`_` (`vcas`, `m_xamp_xm5_id`); a clash gets `_2`, `_3`.
-Exits 1 with a message on stderr, printing nothing, when anything cannot be measured.
-"""
+"""Settling post script: python3 -m poprail.settle_post [settle.raw | folder]"""
 import re
 import sys
 
 import numpy as np
 
-from .measure import (find_edges, overshoot_pct, post_main, settling_time, vector,
-                      window_mean, worst)
+from .measure import (find_edges, overshoot_pct, post_main, settling_time, slew_rate,
+                      vector, window_mean, worst)
 
 WINDOW = 10e-9      # final value: mean over the last 10 ns of a segment
 BAND_FRAC = 5e-4    # 0.05 % of the step
 LEVEL_FRAC = 0.01   # the source has left its level once it moved 1 % of its swing
+LOAD_PF = 5.0
+STEP_V = 0.5
 
 
 def _edge_start(t, v, t_mid, level, tol):
@@ -112,8 +96,52 @@ def currents(plot):
     return figs
 
 
+def slew_rates(plot):
+    """{"rise": V/us, "fall": V/us} from 20 % to 80 % of each edge between the source's levels."""
+    t, src, out = (vector(plot, n) for n in ("time", "v(vsrc)", "v(out)"))
+    lo, hi = float(src.min()), float(src.max())
+    rates = {}
+    for name, t0, _, _ in segments(t, src):
+        start, end = (lo, hi) if name == "rise" else (hi, lo)
+        rates[name] = slew_rate(t, out, t0, start, end) / 1e6
+    return rates
+
+
+def slew_match_pct(rates):
+    """Difference of the rising and falling slew rates in percent of the faster one."""
+    return 100 * abs(rates["rise"] - rates["fall"]) / max(rates["rise"], rates["fall"])
+
+
+def supply_ua(plot):
+    """Mean of the supply current `idd` over the WINDOW before the first edge, in uA."""
+    t, src, idd = (vector(plot, n) for n in ("time", "v(vsrc)", "idd"))
+    start = segments(t, src)[0][2]
+    if start - WINDOW < t[0]:
+        raise ValueError(f"need {WINDOW * 1e9:g} ns of record before the first edge for the "
+                         f"supply current")
+    current = window_mean(t, idd, start - WINDOW, start) * 1e6
+    if not current > 0:
+        raise ValueError(f"the supply current before the first edge is {current:.4g} uA")
+    return current
+
+
+def settling_fom(settle_ns, current_ua):
+    """Load times step over settling time times supply current, in pF V/(ns mA)."""
+    if not (settle_ns > 0 and current_ua > 0):
+        raise ValueError(f"no figure of merit from {settle_ns} ns and {current_ua} uA")
+    return LOAD_PF * STEP_V / (settle_ns * current_ua / 1e3)
+
+
+def figures(plot):
+    figs = measure(plot)
+    current = supply_ua(plot)
+    return figs + [("idd_ua", current),
+                   ("fom", settling_fom(dict(figs)["worst_ns"], current))]
+
+
 def main(argv=None):
-    return post_main("settle_post", "settle.raw", ("time", "v(vsrc)", "v(out)"), measure, argv)
+    return post_main("settle_post", "settle.raw", ("time", "v(vsrc)", "v(out)", "idd"),
+                     figures, argv)
 
 
 if __name__ == "__main__":

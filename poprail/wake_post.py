@@ -1,14 +1,4 @@
-"""Post script for the wake-up bench: python3 -m poprail.wake_post [wake.raw | folder]
-
-Reads wake.raw ($SIGNOFF_DIR, else the current folder, unless a path is given) with `time`,
-`v(pd)`, `v(out)`, `v(inp)`. PD starts high and falls once (a swing of at least 0.5 V).
-Prints settle_us: from PD's falling midpoint to the last time |v(out) - final| > 250 uV,
-final = mean of the last 20 samples of v(out), and vout_pd_v, v(out) where PD starts to fall.
-Fails (exit 1, nothing printed) unless v(out) there lies at least 0.25 V below v(inp) (the
-amplifier was off: only the load and the output devices' leakage hold OUT) and the final
-v(out) is within 10 mV of the final v(inp) (mean of its last 20 samples: the amplifier woke
-and follows its input).
-"""
+"""Wake-up post script: python3 -m poprail.wake_post [wake.raw | folder]"""
 import sys
 
 import numpy as np

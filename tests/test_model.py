@@ -206,3 +206,36 @@ def test_finite_number():
     for text in ("1.2E", "nan", "inf", ""):
         with pytest.raises(ValueError, match="onoise_total"):
             finite_number(text, "onoise_total")
+
+
+# the loop at five levels
+
+def test_loop_levels_take_in_both_ends():
+    levels = model_bench._loop_levels(1.8)
+    assert levels == pytest.approx({"mid": 0.9, "rise": 1.15, "fall": 0.65, "low": 0.4,
+                                    "high": 1.4})
+    assert model_bench._loop_levels(1.7)["high"] == pytest.approx(1.3)
+    deck = model_bench.parameter_deck("h.spice", "n.spice", 1.8, [])
+    for level, v in levels.items():
+        assert f"write loop_{level}.raw loop" in deck
+        assert f"alter vsrc dc = {v:.6g}" in deck
+    # the operating points and the sensitivity runs stay at the step's three levels
+    assert deck.count("write op_") == 3
+
+
+@pytest.mark.parametrize("least", ["low", "high", "mid"])
+def test_gbw_min_is_the_least_of_five(least):
+    gbw = {"mid": 34e6, "rise": 30e6, "fall": 31e6, "low": 22e6, "high": 25e6}
+    gbw[least] = 14e6
+    loops = {name: model.Loop(80, value, 100e6) for name, value in gbw.items()}
+    figures = dict(model_bench.gbw_figures(loops))
+    assert list(figures) == ["gbw_mid_mhz", "gbw_rise_mhz", "gbw_fall_mhz", "gbw_low_mhz",
+                             "gbw_high_mhz", "gbw_min_mhz"]
+    assert figures[f"gbw_{least}_mhz"] == pytest.approx(14)
+    assert figures["gbw_min_mhz"] == pytest.approx(14)
+
+
+def test_gbw_figures_need_both_ends():
+    loops = {name: model.Loop(80, 30e6, 100e6) for name in ("mid", "rise", "fall", "low")}
+    with pytest.raises(KeyError):
+        model_bench.gbw_figures(loops)

@@ -17,8 +17,9 @@ def case(name):
 
 def test_cmr_points():
     vcm, gain = plots.read_cmr(case("cmr_good.log"))
-    assert vcm.tolist() == [0.15, 0.5, 0.97, 1.65]
-    assert gain.tolist() == [73.4565, 87.2497, 91.0127, 68.0525]
+    assert vcm.tolist() == [0.15, 0.35, 0.47, 0.55, 0.95, 1.35, 1.51, 1.59, 1.65]
+    assert gain.tolist() == [73.4565, 82.2374, 86.0993, 88.8564, 91.0106, 89.0658, 82.1348,
+                             74.8589, 68.0528]
 
 
 @pytest.mark.parametrize("name, message", [("cmr_garbled.log", "garbled point line"),
@@ -31,8 +32,8 @@ def test_cmr_bad_logs_fail(name, message):
 def test_cmr_count_must_match(tmp_path):
     path = tmp_path / "run.log"
     with open(case("cmr_good.log")) as f:
-        path.write_text(f.read().replace("points swept 4", "points swept 5"))
-    with pytest.raises(plots.PlotError, match="4 point lines, but the bench swept 5"):
+        path.write_text(f.read().replace("points swept 9", "points swept 10"))
+    with pytest.raises(plots.PlotError, match="9 point lines, but the bench swept 10"):
         plots.read_cmr(path)
 
 

@@ -28,7 +28,8 @@ def test_settle_good(cases, capsys):
     assert rc == 0, err
     f = figures(out)
     assert list(f) == ["rise_ns", "fall_ns", "worst_ns", "overshoot_pct",
-                       "vcas_min_ua", "m_xamp_xm5_id_min_ua"]   # @...[gm] is no current
+                       "vcas_min_ua", "m_xamp_xm5_id_min_ua",   # @...[gm] is no current
+                       "idd_ua", "fom"]
     assert f["rise_ns"] == pytest.approx(10 * math.log(2000), rel=0.01)   # tau ln(0.5 V/250 uV)
     assert f["fall_ns"] == pytest.approx(fall_settle_ns(cases), rel=0.01)
     assert f["worst_ns"] == f["fall_ns"]
@@ -36,6 +37,8 @@ def test_settle_good(cases, capsys):
                                                rel=0.01)
     assert f["vcas_min_ua"] == pytest.approx(8.0, rel=0.01)
     assert f["m_xamp_xm5_id_min_ua"] == pytest.approx(3.0, rel=0.01)
+    assert f["idd_ua"] == pytest.approx(500, rel=1e-6)
+    assert f["fom"] == pytest.approx(5 * 0.5 / (fall_settle_ns(cases) * 0.5), rel=0.01)
 
 
 def test_settle_ngspice_rc(capsys):
@@ -50,6 +53,8 @@ def test_settle_ngspice_rc(capsys):
     assert f["overshoot_pct"] < 0.01
     assert f["vcas_min_ua"] == pytest.approx(-0.5e-3 * tau / tr * -math.expm1(-tr / tau) * 1e6,
                                              rel=0.01)
+    assert f["idd_ua"] == pytest.approx(510, rel=1e-4)
+    assert f["fom"] == pytest.approx(2.5 / (want * 0.51), rel=0.01)   # 0.0645
 
 
 def test_settle_never_settles(capsys):
@@ -58,11 +63,38 @@ def test_settle_never_settles(capsys):
     assert "rise" in err and "never settled" in err
 
 
-def settle_variant(cases, tmp_path, t, src, out):
+def settle_variant(cases, tmp_path, t, src, out, idd=None):
     p = tmp_path / "settle.raw"
+    idd = cases.IDD + 0 * t if idd is None else idd
     cases.write_raw(p, "variant", [("time", "time", t), ("v(vsrc)", "voltage", src),
-                                   ("v(out)", "voltage", out)])
+                                   ("v(out)", "voltage", out), ("idd", "current", idd)])
     return p
+
+
+def test_settle_supply_is_read_before_the_first_edge(cases, tmp_path, capsys):
+    """1 mA until 10 ns before the first edge starts and 0.2 mA after it: the mean is taken
+    over the 10 ns that end where the source leaves its level, so 0.2 mA."""
+    t = np.linspace(0, cases.T_END, 8001)
+    src, out = cases.settle_waves(t)
+    idd = np.where(t < cases.EDGES[0] - 10e-9, 1e-3, 0.2e-3)
+    rc, stdout, err = run(settle_post, settle_variant(cases, tmp_path, t, src, out, idd), capsys)
+    assert rc == 0, err
+    f = figures(stdout)
+    assert f["idd_ua"] == pytest.approx(200, rel=0.01)
+    assert f["fom"] == pytest.approx(2.5 / (f["worst_ns"] * f["idd_ua"] / 1e3), rel=1e-4)
+
+
+@pytest.mark.parametrize("idd,msg", [(None, "idd"), (0.0, "supply current")])
+def test_settle_supply_missing_or_dead(cases, tmp_path, capsys, idd, msg):
+    t = np.linspace(0, cases.T_END, 4001)
+    src, out = cases.settle_waves(t)
+    p = tmp_path / "settle.raw"
+    vectors = [("time", "time", t), ("v(vsrc)", "voltage", src), ("v(out)", "voltage", out)]
+    if idd is not None:
+        vectors.append(("idd", "current", idd + 0 * t))
+    cases.write_raw(p, "variant", vectors)
+    rc, stdout, err = run(settle_post, p, capsys)
+    assert rc != 0 and stdout == "" and msg in err
 
 
 @pytest.mark.parametrize("kind", ["one_edge", "three_edges", "drift", "short"])

@@ -1,0 +1,152 @@
+"""Common-mode sweep: python3 -m poprail.cmr_bench [--dense] (a signoff command bench)."""
+import math
+import os
+import sys
+
+import numpy as np
+
+from .measure import loop_figures, read_plot, vector
+from .model_bench import ROOT, BenchError, _ngspice
+
+MARGIN = 0.15
+COARSE = 0.05
+FINE = 0.01
+
+# an interval is refined when its ends differ by more than one of these
+UGF_SHARE = 0.1
+PM_STEP_DEG = 2.0
+GAIN_STEP_DB = 3.0
+FINE_POINTS_MAX = 64
+
+# The operating point takes most of a point's time, and the kit's models need dynamic gmin
+# stepping to find it from nothing, so the loop nodes start at mid-supply.
+NODESETS = ".nodeset v(out)={vdd/2} v(inn)={vdd/2} v(inp)={vdd/2}"
+
+SWEEPS = {
+    "thinned": [("dc", "lin 1 1 1"), ("band", "dec 50 1e6 1e9")],
+    "dense": [("full", "dec 50 1 1e9")],
+}
+
+
+def coarse_grid(vdd):
+    """Common modes from MARGIN to vdd - MARGIN in COARSE steps, both ends always."""
+    top = round(vdd - MARGIN, 6)
+    count = math.floor((top - MARGIN) / COARSE + 1e-6)
+    grid = [round(MARGIN + k * COARSE, 6) for k in range(count + 1)]
+    if top - grid[-1] > 1e-6:
+        grid.append(top)
+    return grid
+
+
+def differ(a, b):
+    """True when two points' (gain_db, pm_deg, ugf_hz) differ by more than a refinement step."""
+    return (abs(a[2] - b[2]) > UGF_SHARE * max(a[2], b[2])
+            or abs(a[1] - b[1]) > PM_STEP_DEG or abs(a[0] - b[0]) > GAIN_STEP_DB)
+
+
+def refinement(points):
+    """FINE steps inside every coarse interval whose ends differ, from {vcm: (gain, pm, ugf)}."""
+    grid = sorted(points)
+    fine = []
+    for low, high in zip(grid, grid[1:]):
+        if differ(points[low], points[high]):
+            count = round((high - low) / FINE)
+            fine += [round(low + k * FINE, 6) for k in range(1, count)]
+    if len(fine) > FINE_POINTS_MAX:
+        raise BenchError(f"the refinement wants {len(fine)} points, more than "
+                         f"{FINE_POINTS_MAX}")
+    return fine
+
+
+def sweep_deck(header, netlist, name, levels, mode):
+    lines = [f"poprail common-mode sweep, {name}", f".include {header}", f".include {netlist}",
+             f".include {ROOT}/benches/cmr.inc"]
+    if mode == "thinned":
+        lines += [NODESETS]
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary",
+              "save out vprobe#branch"]
+    for k, vcm in enumerate(levels):
+        lines += ["", f"* point {k}", f"alter @vsrc[dc] = {vcm:.6g}"]
+        for part, sweep in SWEEPS[mode]:
+            lines += ["alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0", f"ac {sweep}",
+                      "set voltage_run = $curplot", "alter @vprobe[acmag] = 0",
+                      "alter @iprobe[acmag] = 1", f"ac {sweep}",
+                      "let vx1 = {$voltage_run}.v(out)", "let ip1 = {$voltage_run}.i(vprobe)",
+                      "let vx2 = v(out)", "let ip2 = i(vprobe)",
+                      "let loop = -1/(1 - 1/(2*(ip1*vx2 - vx1*ip2) + vx1 + ip2))",
+                      f"write {name}_{k}_{part}.raw loop"]
+        # each point leaves its plots behind, so they are dropped to bound the memory
+        lines += ["destroy all"]
+    lines += ["", f"echo cmr: {name} done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def point_figures(folder, name, k, mode):
+    """(gain_db, pm_deg, ugf_hz) of one point from its raw files."""
+    def loop(part):
+        plot = read_plot(os.path.join(folder, f"{name}_{k}_{part}.raw"))
+        return np.real(vector(plot, "frequency")), vector(plot, "loop")
+
+    if mode == "dense":
+        gain, ugf, pm = loop_figures(*loop("full"))
+        return gain, pm, ugf
+    freq, dc = loop("dc")
+    if freq.size != 1 or not np.isfinite(dc[0]) or dc[0] == 0:
+        raise BenchError(f"point {k} of {name}: no loop gain at 1 Hz")
+    _, ugf, pm = loop_figures(*loop("band"))
+    return 20 * math.log10(abs(dc[0])), pm, ugf
+
+
+def run_sweep(header, netlist, folder, name, levels, mode):
+    if not levels:
+        return {}
+    _ngspice(sweep_deck(header, netlist, name, levels, mode), folder, name, tag="cmr")
+    return {vcm: point_figures(folder, name, k, mode) for k, vcm in enumerate(levels)}
+
+
+def summary(points):
+    """Point lines and figures of a finished sweep, from {vcm: (gain, pm, ugf)}."""
+    lines = [f"point vcm {vcm:.6g} gain {g:.6g} pm {p:.6g} ugf {u / 1e6:.6g}"
+             for vcm, (g, p, u) in sorted(points.items())]
+    lines.append(f"points swept {len(points)}")
+    gain_vcm = min(points, key=lambda v: points[v][0])
+    ugf = [u for _, _, u in points.values()]
+    figures = [("gain_min_db", points[gain_vcm][0]), ("vcm_min_v", gain_vcm),
+               ("pm_min_deg", min(p for _, p, _ in points.values())),
+               ("ugf_min_mhz", min(ugf) / 1e6), ("ugf_max_mhz", max(ugf) / 1e6),
+               ("ugf_ratio", max(ugf) / min(ugf))]
+    return lines, figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv not in ([], ["--dense"]):
+            raise BenchError(f"unknown arguments {' '.join(argv)}")
+        mode = "dense" if argv else "thinned"
+        env = {k: os.environ.get(f"SIGNOFF_{k}") for k in ("DIR", "HEADER", "NETLIST", "VDD")}
+        missing = [k for k, v in env.items() if not v]
+        if missing:
+            raise BenchError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
+        folder, vdd = env["DIR"], float(env["VDD"])
+        sweep = (env["HEADER"], env["NETLIST"], folder)
+        points = run_sweep(*sweep, "coarse", coarse_grid(vdd), mode)
+        fine = refinement(points)
+        points.update(run_sweep(*sweep, "fine", fine, mode))
+        lines, figures = summary(points)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise BenchError(f"{name} is not finite")
+    except (BenchError, ValueError, KeyError, OSError) as e:
+        print(f"cmr_bench: error: {e}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    print(f"fine_points = {len(fine)}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
