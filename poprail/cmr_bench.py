@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from .measure import loop_figures, read_plot, vector
-from .model_bench import ROOT, BenchError, _ngspice
+from .model_bench import ROOT, BenchError, _ngspice, nodesets
 
 MARGIN = 0.15
 COARSE = 0.05
@@ -18,9 +18,10 @@ PM_STEP_DEG = 2.0
 GAIN_STEP_DB = 3.0
 FINE_POINTS_MAX = 64
 
-# The operating point takes most of a point's time, and the kit's models need dynamic gmin
-# stepping to find it from nothing, so the loop nodes start at mid-supply.
-NODESETS = ".nodeset v(out)={vdd/2} v(inn)={vdd/2} v(inp)={vdd/2}"
+# The operating point takes most of a point's time, and from nothing the kit's models need
+# seconds of dynamic gmin stepping. So one operating point at mid-supply is found first, from
+# the loop nodes alone, and every node of each sweep starts from it.
+LOOP_NODESETS = ".nodeset v(out)={vdd/2} v(inn)={vdd/2} v(inp)={vdd/2}"
 
 SWEEPS = {
     "thinned": [("dc", "lin 1 1 1"), ("band", "dec 50 1e6 1e9")],
@@ -58,11 +59,19 @@ def refinement(points):
     return fine
 
 
-def sweep_deck(header, netlist, name, levels, mode):
+def start_deck(header, netlist):
+    return "\n".join([
+        "poprail common-mode sweep, starting point", f".include {header}",
+        f".include {netlist}", f".include {ROOT}/benches/cmr.inc", LOOP_NODESETS, "",
+        ".control", "set num_threads=1", "set filetype=binary", "op", "write start.raw",
+        "echo cmr: start done", ".endc", ".end", ""])
+
+
+def sweep_deck(header, netlist, name, levels, mode, start=None):
     lines = [f"poprail common-mode sweep, {name}", f".include {header}", f".include {netlist}",
              f".include {ROOT}/benches/cmr.inc"]
     if mode == "thinned":
-        lines += [NODESETS]
+        lines += [f".include {start}"]
     lines += ["", ".control", "set num_threads=1", "set filetype=binary",
               "save out vprobe#branch"]
     for k, vcm in enumerate(levels):
@@ -97,10 +106,10 @@ def point_figures(folder, name, k, mode):
     return 20 * math.log10(abs(dc[0])), pm, ugf
 
 
-def run_sweep(header, netlist, folder, name, levels, mode):
+def run_sweep(header, netlist, folder, name, levels, mode, start):
     if not levels:
         return {}
-    _ngspice(sweep_deck(header, netlist, name, levels, mode), folder, name, tag="cmr")
+    _ngspice(sweep_deck(header, netlist, name, levels, mode, start), folder, name, tag="cmr")
     return {vcm: point_figures(folder, name, k, mode) for k, vcm in enumerate(levels)}
 
 
@@ -129,10 +138,16 @@ def main(argv=None):
         if missing:
             raise BenchError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
         folder, vdd = env["DIR"], float(env["VDD"])
+        start = None
+        if mode == "thinned":
+            _ngspice(start_deck(env["HEADER"], env["NETLIST"]), folder, "start", tag="cmr")
+            start = os.path.join(folder, "start.inc")
+            with open(start, "w") as f:
+                f.write(nodesets(read_plot(os.path.join(folder, "start.raw"))))
         sweep = (env["HEADER"], env["NETLIST"], folder)
-        points = run_sweep(*sweep, "coarse", coarse_grid(vdd), mode)
+        points = run_sweep(*sweep, "coarse", coarse_grid(vdd), mode, start)
         fine = refinement(points)
-        points.update(run_sweep(*sweep, "fine", fine, mode))
+        points.update(run_sweep(*sweep, "fine", fine, mode, start))
         lines, figures = summary(points)
         for name, value in figures:
             if not math.isfinite(value):

@@ -134,13 +134,16 @@ def test_point_figures_missing_or_garbled(tmp_path):
 
 
 def test_sweep_deck_runs():
-    thinned = cmr_bench.sweep_deck("h.spice", "n.spice", "fine", [0.21, 0.22], "thinned")
-    assert cmr_bench.NODESETS in thinned
+    thinned = cmr_bench.sweep_deck("h.spice", "n.spice", "fine", [0.21, 0.22], "thinned",
+                                   "start.inc")
+    assert ".include start.inc" in thinned
     assert thinned.count("ac lin 1 1 1") == 4 and thinned.count("ac dec 50 1e6 1e9") == 4
     assert "alter @vsrc[dc] = 0.22" in thinned and "write fine_1_band.raw loop" in thinned
     assert thinned.rstrip().endswith(".end") and "echo cmr: fine done" in thinned
     dense = cmr_bench.sweep_deck("h.spice", "n.spice", "coarse", [0.15], "dense")
-    assert ".nodeset" not in dense and dense.count("ac dec 50 1 1e9") == 2
+    assert "start.inc" not in dense and dense.count("ac dec 50 1 1e9") == 2
+    start = cmr_bench.start_deck("h.spice", "n.spice")
+    assert cmr_bench.LOOP_NODESETS in start and "write start.raw" in start
 
 
 def test_bench_without_its_environment_fails():

@@ -118,6 +118,72 @@ is signed off. While open rows remain in signoff/pending, the verdict is SIGNOFF
 | signoff/poprail.toml | the extracted core | every locked row, the settling model and the project's own rows, at four corners |
 | signoff/poprail_schematic.toml | the loaded schematic | rows that read device internals, the Rz fault and the tail fault of the model |
 
+## Benches
+
+Every bench drives the buffer as the specification loads it: INP through 1 kohm, INN tied to OUT
+at the load, 5 pF in parallel with 100 kohm on OUT and 10 uA into IBIAS from a PMOS mirror with a
+supply of its own. The benches of signoff/poprail.toml probe only the pins and the nets labelled
+in the top cell, since the extracted core renumbers its devices. Each prints its figures as
+`name = value`.
+
+| bench | configuration | deck and script | reads | prints |
+|---|---|---|---|---|
+| ac | both | benches/ac.sp | loop gain of the probe at VDD/2, 1 Hz to 1 GHz | gain_db (at 1 Hz), ugf_mhz, pm_deg |
+| settle | extracted | benches/settle.sp, step.inc, poprail/settle_post.py | settle.raw: time, v(vsrc), v(out), idd | slew_rise_vus, slew_fall_vus, slew_match_pct (deck); rise_ns, fall_ns, worst_ns, overshoot_pct, idd_ua, fom (post) |
+| ends | extracted | benches/ends.sp, step.inc, poprail/ends_post.py | ends_low.raw and ends_high.raw, as settle.raw | low_rise_ns, low_fall_ns, high_rise_ns, high_fall_ns, worst_ns, slew_low_rise_vus and the other three, slew_min_vus, slew_match_low_pct, slew_match_high_pct, slew_match_pct, idd_low_ua, idd_high_ua, fom |
+| cmr | extracted | poprail/cmr_bench.py, benches/cmr.inc | loop gain of the probe from 0.15 V to VDD - 0.15 V | a `point vcm gain pm ugf` line for each point, fine_points, gain_min_db, vcm_min_v, pm_min_deg, ugf_min_mhz, ugf_max_mhz, ugf_ratio |
+| mc | extracted | benches/mc.sp | offset, gain and loop of one mismatch sample | vos_mv, pm_deg, pass |
+| iq | extracted | benches/iq.sp | supply current of a 4 us transient with the 10 uA into IBIAS | idd_ua |
+| wake | extracted | benches/wake.sp, poprail/wake_post.py | wake.raw: time, v(pd), v(out), v(inp); then two runs with OUT held | idd_pd_ua, vibias_pd_v, iout_pd_low_ua, iout_pd_high_ua (deck); settle_us, vout_pd_v (post) |
+| model | both | poprail/model_bench.py, benches/model.inc | operating points, loop gain at five levels, slewing, noise, sensitivities, the transistor step | settle_ns, tran_ns, settle_err_pct, gbw_mid_mhz to gbw_high_mhz, gbw_min_mhz, and the error figures |
+| cascodes | loaded schematic | benches/cascodes.sp, step.inc | drain currents of the four summing-stage cascodes through the step at VDD/2 and the two end steps | top_ua, top_mirror_ua, bottom_ua, bottom_mirror_ua, mid_step_ua, low_step_ua, high_step_ua, cascode_min_ua |
+| headroom | loaded schematic | benches/headroom.sp | operating point of the class-AB loop and the top branch | loop_margin_mv, top_margin_mv, iq_out_ua, twin_v |
+| rz | loaded schematic | benches/rz.sp | phase margin with Rz as chosen, at 1/gm and at the zero placement | pm_chosen_deg, pm_gm_deg, pm_zero_deg |
+
+The step benches share benches/step.inc. The deck sets the step's centre (vcentre) before it
+includes the file, and the source then steps 0.5 V up at 300 ns and back down at 900 ns, with 1 ns
+edges. The settle bench centres it at VDD/2. The ends bench runs it twice in one deck, centred at
+0.4 V and at VDD - 0.4 V, so that the two steps run from 0.15 V to 0.65 V and from VDD - 0.65 V
+to VDD - 0.15 V and back. The cascodes bench runs all three. One deck for both ends costs less
+CPU time than two runs of one deck at two settings of a row's `at` (one start-up and one kit
+load fewer), and CI's wall time on 8 cores follows its total CPU time rather than any one run,
+so the ends share a deck. Only one run also gives the figures taken across both ends.
+
+A step edge starts where the source crosses its midpoint. Its final value is the time-weighted
+mean of OUT over the last 10 ns before the next edge (or the end of the record), and its settling
+time runs until OUT stays within 0.05 % of the source swing (250 uV). The edge counts as settled
+only if that last 10 ns stays in the band and its mean differs from the 10 ns before it by no
+more than the band. Each segment must therefore run at least 20 ns past its edge. The overshoot
+is the larger edge's, in percent of the step. The slew rate of an edge is read between 20 % and
+80 % of the source's swing, and the slew match is the difference of the rising and falling
+rates in percent of the faster one. For the ends bench, slew_match_pct is the larger of the two
+ends' differences. A current vector written under a name that starts with `i(` or `@` also
+gives `<name>_min_ua`, its least value over the record.
+
+The figure of merit of the settle and ends benches is 5 pF x 0.5 V over the worst edge's settling
+time times the supply current, in pF V/(ns mA). The supply current (idd) is the mean over the
+10 ns before the first edge of the same run, and it counts the 10 uA into IBIAS, as the iq bench
+does. At tt the settle bench gives 0.087 (55.8 ns at 518 uA).
+
+The cmr bench is a command bench with two ngspice runs after one operating point. The coarse run
+steps the common mode from 0.15 V to VDD - 0.15 V in 50 mV. Every coarse interval whose ends
+differ by more than 10 % of the unity-gain frequency, 2 deg of phase margin or 3 dB of gain is
+then filled with 10 mV points in the fine run, so each corner's own handovers get 10 mV steps
+wherever they lie. More than 64 fine points fail the bench. At each point the gain is read from
+a run at 1 Hz alone, and the crossing and the phase margin from a band of 1 MHz to 1 GHz, 50
+points a decade, the same frequencies as a full sweep from 1 Hz. The operating point takes most
+of a point's time, and the kit's models need several seconds of gmin stepping to find it from
+nothing, so every node starts from the operating point at VDD/2. `python3 -m poprail.cmr_bench
+--dense` sweeps each point from 1 Hz to 1 GHz without the starting point, as the bench did before.
+
+The wake bench starts with PD high and releases it at 1 us. settle_us runs from PD's falling
+midpoint to the last time OUT is more than 250 uV from its final value (the mean of the last 20
+samples), and vout_pd_v is OUT where PD starts to fall. The post fails unless OUT lies at least
+0.25 V below INP in power-down and the final OUT is within 10 mV of the final INP. Two more runs
+hold OUT through 1 ohm at 0.15 V and at VDD - 0.15 V with PD high, and iout_pd_low_ua and
+iout_pd_high_ua are the mean currents that the OUT pin sources into the bench there (positive
+out of the pin, the load's own current not counted).
+
 ## Blocks
 
 | block | ports (then VDD VSS) | contents |
