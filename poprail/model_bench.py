@@ -8,7 +8,8 @@ import sys
 import numpy as np
 
 from . import model
-from .measure import finite_number, read_plot, slew_rate, vector, worst
+from .measure import (finite_number, gbw_asymptote, loop_figures, read_plot, slew_rate,
+                      vector, worst)
 from .settle_post import measure as measure_step, segments
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -253,10 +254,10 @@ def _edges(plot):
     return rates
 
 
-def gbw_figures(loops):
+def gbw_figures(gbw_hz):
     """GBW in MHz at each of the five levels, and the least of them."""
     names = ("mid", "rise", "fall", "low", "high")
-    gbw = {name: loops[name].gbw_hz / 1e6 for name in names}
+    gbw = {name: gbw_hz[name] / 1e6 for name in names}
     return [(f"gbw_{name}_mhz", gbw[name]) for name in names] + \
         [("gbw_min_mhz", worst(gbw, larger_is_worse=False)[1])]
 
@@ -265,10 +266,18 @@ def evaluate(folder, log, levels, groups, found, temp):
     figures = []
 
     # loop at each level and at both ends
-    loops = {}
-    for level in list(levels) + ["low", "high"]:
+    loops, gbw = {}, {}
+    for level in levels:
         plot = read_plot(os.path.join(folder, f"loop_{level}.raw"))
         loops[level] = model.Loop.from_probe(vector(plot, "frequency"), vector(plot, "loop"))
+        gbw[level] = loops[level].gbw_hz
+
+    # The ends need GBW alone. With one pair there the Rz zero can lift the phase margin
+    # above 90 deg, which leaves the two-pole fit no second pole.
+    for level in ("low", "high"):
+        plot = read_plot(os.path.join(folder, f"loop_{level}.raw"))
+        freq, loop = vector(plot, "frequency"), vector(plot, "loop")
+        gbw[level] = gbw_asymptote(freq, loop, loop_figures(freq, loop)[1])
 
     # slewing and settling of each edge, with the loop at its final level
     slews = _edges(read_plot(os.path.join(folder, "slew.raw")))
@@ -338,7 +347,7 @@ def evaluate(folder, log, levels, groups, found, temp):
         ("settle_rise_ns", settle["rise"]), ("settle_fall_ns", settle["fall"]),
         ("tran_rise_ns", tran["rise"]), ("tran_fall_ns", tran["fall"]),
         ("slew_rise_vus", slews["rise"] / 1e6), ("slew_fall_vus", slews["fall"] / 1e6),
-        *gbw_figures(loops),
+        *gbw_figures(gbw),
         ("p2_mid_mhz", loops["mid"].p2_hz / 1e6),
         ("gain_mid_db", loops["mid"].gain_db),
         ("offset_sigma_mv", sigma["mid"] * 1e3),

@@ -227,8 +227,7 @@ def test_loop_levels_take_in_both_ends():
 def test_gbw_min_is_the_least_of_five(least):
     gbw = {"mid": 34e6, "rise": 30e6, "fall": 31e6, "low": 22e6, "high": 25e6}
     gbw[least] = 14e6
-    loops = {name: model.Loop(80, value, 100e6) for name, value in gbw.items()}
-    figures = dict(model_bench.gbw_figures(loops))
+    figures = dict(model_bench.gbw_figures(gbw))
     assert list(figures) == ["gbw_mid_mhz", "gbw_rise_mhz", "gbw_fall_mhz", "gbw_low_mhz",
                              "gbw_high_mhz", "gbw_min_mhz"]
     assert figures[f"gbw_{least}_mhz"] == pytest.approx(14)
@@ -236,6 +235,6 @@ def test_gbw_min_is_the_least_of_five(least):
 
 
 def test_gbw_figures_need_both_ends():
-    loops = {name: model.Loop(80, 30e6, 100e6) for name in ("mid", "rise", "fall", "low")}
+    gbw = {name: 30e6 for name in ("mid", "rise", "fall", "low")}
     with pytest.raises(KeyError):
-        model_bench.gbw_figures(loops)
+        model_bench.gbw_figures(gbw)

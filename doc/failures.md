@@ -163,3 +163,30 @@ loaded schematic its operating point moved OUT by 135 uV against the hsa one, so
 not give the same circuit. The sweep now keeps signoff's settings and starts
 each point from `.nodeset` values taken from the operating point of the parameter run, with
 reltol tightened to 1e-6 for microvolt shifts. A sweep of 76 groups then takes about 15 s.
+
+## Slow and lopsided steps at the ends of the range
+
+The drawn core met every row about VDD/2, but near either rail only one input pair carries the
+loop. The ends bench, run on the extracted core of commit 8c2af86 before the input stage
+changed (`signoff sim signoff/poprail.toml ends --corner CORNER`), gave:
+
+| corner | low rise (ns) | low fall (ns) | high rise (ns) | high fall (ns) | least slew (V/us) | low match (%) | high match (%) | FoM (pF V/(ns mA)) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 59.6 | 109.0 | 82.4 | 51.3 | 10.3 | 37.3 | 14.1 | 0.047 |
+| ss_1v70_m40 | 73.5 | 124.6 | 99.9 | 65.0 | 8.1 | 37.5 | 39.3 | 0.048 |
+| ss_1v70_m40_lowrc | 48.6 | 88.4 | 64.1 | 43.2 | 10.5 | 35.6 | 36.4 | 0.067 |
+| ff_1v95_85 | 46.7 | 116.2 | 56.8 | 40.7 | 12.8 | 35.5 | 1.4 | 0.039 |
+
+The 150 ns row held, but the slew floor failed at ss_1v70_m40 and the slew match failed at
+every corner. At the low end the P pair alone slews the falling edge, and at the high end the
+N pair alone slews the rising one, so each end has one edge at half the tail current. The fix
+is the gm-equalized input stage, which hands the tail of the pair that leaves its range to the
+other pair.
+
+## Model bench stopped at the ends
+
+With the loop read at 0.4 V and VDD - 0.4 V as well, the model bench failed at ss_1v70_m40 on
+the extracted core of commit 8c2af86: at the low end only the P pair carries the loop, the Rz
+zero lifts the phase margin to 93.5 deg, and the two-pole fit (PM = 90 deg - atan(f_u/p2)) has
+no second pole to give. The end levels only feed model_gbw, so they now take the GBW from the
+-20 dB/decade asymptote alone, and the two-pole fit stays at the step's three levels.
