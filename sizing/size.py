@@ -55,6 +55,13 @@ DEPARTURES = {
     "summing_margin": (2.0, "the summing sources carry 2 times both tails, not 1.2: the P pair's "
                             "tail node discharges through the pair at the falling edge, and at "
                             "1.2 and 1.5 the output-side bottom cascode fell to 0.07 and 0.08 uA"),
+    "steer_ratio_p": (1.6, "the mirror that hands the N tail to the P tail runs at 1:1.6, the "
+                           "ratio of the gm tables: the loop-gain runs keep the low end within "
+                           "1.3 of VDD/2 at ss, -40 C, where the Rz zero already lifts its crossing"),
+    "steer_ratio_n": (1.4, "the mirror that hands the P tail to the N tail runs at 1:1.4, not the "
+                           "1:1 of the tables: near VDD at tt and ff Mp leaves saturation and the "
+                           "loop crosses lower, while 1:1.6 took the high-end phase margin at ss, "
+                           "-40 C with low R and C to 59.1 deg on the loaded schematic"),
     "long_mirrors": (True, "the summing sources and the bottom mirror are long devices, because "
                            "their gm is several times the pair's and their mismatch dominates "
                            "the offset"),
@@ -92,6 +99,13 @@ FIXED = {
     "clamp_p": ("pfet_01v8", 2.0, 0.15),
     "clamp_n": ("nfet_01v8", 1.0, 0.15),
 }
+
+# pair-type replica devices of the switch levels, uA/um at one unit
+REPLICA_DENSITY = {"replica_pair_n": 2.5e-6, "replica_pair_p": 1.0e-6}
+
+# handovers (10, 50 and 90 % of the tail in the switch) and loop figures, loaded schematic
+HANDOVERS = [
+]
 
 # kit passives (sky130_fd_pr__res_high_po and cap_mim_m3_1 model cards)
 RZ_WIDTH = 1.41
@@ -299,6 +313,35 @@ def procedure():
     s["tail_p_unit"] = s["src_p_unit"]
     s["tail_p"] = (f, round(tail_units * s["src_p_unit"][1], 2), l)
     s["src_p"] = (f, round(units_sum * s["src_p_unit"][1], 2), l)
+    # gm equalization: a switch on each tail node hands that tail through a mirror to the
+    # other pair's tail as the common mode leaves the first pair's range
+    f, l, g = CHOICES["pair_n"]
+    s["steer_n"] = s["pair_n"]
+    f, l, g = CHOICES["pair_p"]
+    s["steer_p"] = (f, round(fingers(s["pair_p"][1] / 2) * FINGER, 2), l)
+    for side, tail in (("p", "tail_p"), ("n", "tail_n")):
+        f, w, l = s[tail]
+        diode = fingers(w / 2) if side == "p" else fingers(w)
+        diode += diode % 2
+        out = round(diode * DEPARTURES[f"steer_ratio_{side}"][0])
+        out += out % 2
+        s[f"steer_diode_{side}"] = (f, diode * FINGER, l)
+        s[f"steer_out_{side}"] = (f, out * FINGER, l)
+        say("equalize", f"{side.upper()} tail mirror {diode}:{out} fingers ({out / diode:.2f}), "
+                        f"{DEPARTURES[f'steer_ratio_{side}'][0] * tail_units * UNIT * 1e6:.0f} uA "
+                        f"added at the far end of the range")
+    # Each replica tail is 1.25 units fed with one, so it sits just below its knee, and the
+    # pair-type device above it is denser than the pair, so the handover ends with the tail
+    # still in saturation.
+    s["replica_tail_n"] = (s["ref_n"][0], width(1.25 * UNIT, UNIT / s["ref_n"][1]), s["ref_n"][2])
+    s["replica_tail_p"] = (s["tail_p_unit"][0], width(1.25 * UNIT, UNIT / s["tail_p_unit"][1]),
+                           s["tail_p_unit"][2])
+    for tag, dens in REPLICA_DENSITY.items():
+        f, l = CHOICES[tag.replace("replica_pair", "pair")][:2]
+        s[tag] = (f, width(UNIT, dens), l)
+    for line in HANDOVERS:
+        say("equalize", line)
+
     i_branch = i_sum - i_tail / 2
     f, l, g = CHOICES["casc_p"]
     s["casc_p"] = (f, width(i_branch, density(f, l, g, vds=0.4, vsb=0.2)), l)
