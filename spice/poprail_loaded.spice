@@ -9,7 +9,7 @@ xout gp gn OUT pdbuf pdb VDD VSS pr_output
 * wire loads
 * Every extracted capacitor on a net, coupling included, summed by `python3 -m poprail.wire_loads`
 * over the netlist of `signoff run signoff/poprail_core.toml` (layout of commit 215d5cb) and put
-* to VSS. Nets inside a block (the P pair's tail, 161 fF) are left out.
+* to VSS.
 Cw_gp gp VSS 217f
 Cw_gn gn VSS 142f
 Cw_fa fa VSS 121f
@@ -32,4 +32,17 @@ Cw_vabp vabp VSS 100f
 Cw_vabn vabn VSS 108f
 Cw_pdb pdb VSS 81f
 Cw_pdbuf pdbuf VSS 84f
+
+* estimated loads inside the input stage, until it is redrawn
+* ngspice names a block's own net after its instance (xin.tp), so these reach the nets inside
+* pr_input without making them ports. The P tail node carried 161 fF in the drawn block before
+* the switches, and the rest are estimates from the fingers that each net now joins.
+Cw_tp xin.tp VSS 220f
+Cw_tn xin.tn VSS 100f
+Cw_dn xin.dn VSS 80f
+Cw_dp xin.dp VSS 60f
+Cw_vsn xin.vsn VSS 30f
+Cw_vsp xin.vsp VSS 30f
+Cw_rn xin.rn VSS 15f
+Cw_rp xin.rp VSS 20f
 .ends poprail
