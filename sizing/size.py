@@ -54,14 +54,21 @@ DEPARTURES = {
                         "so the spare speed is spent on margin"),
     "summing_margin": (2.0, "the summing sources carry 2 times both tails, not 1.2: the P pair's "
                             "tail node discharges through the pair at the falling edge, and at "
-                            "1.2 and 1.5 the output-side bottom cascode fell to 0.07 and 0.08 uA"),
+                            "1.2 and 1.5 the output-side bottom cascode fell to 0.07 and 0.08 uA. "
+                            "Tail plus C dV/dt plus 5 uA asks 282 uA (step 7), which the supply "
+                            "cannot carry, and 3 times both tails took the high-end phase margin "
+                            "at ss, -40 C with low R and C from 57.5 to 55.5 deg (bench ac at 1.55 "
+                            "V, loaded schematic, ratios 1.6 and 1.8)"),
     "steer_ratio_p": (1.6, "the mirror that hands the N tail to the P tail runs at 1:1.6, the "
-                           "ratio of the gm tables: the loop-gain runs keep the low end within "
-                           "1.3 of VDD/2 at ss, -40 C, where the Rz zero already lifts its crossing"),
-    "steer_ratio_n": (1.4, "the mirror that hands the P tail to the N tail runs at 1:1.4, not the "
-                           "1:1 of the tables: near VDD at tt and ff Mp leaves saturation and the "
-                           "loop crosses lower, while 1:1.6 took the high-end phase margin at ss, "
-                           "-40 C with low R and C to 59.1 deg on the loaded schematic"),
+                           "ratio of the gm tables: the low end then reads 22.0 to 37.8 MHz against "
+                           "32.4 to 37.0 MHz at VDD/2 (bench ac at 0.15 V, loaded schematic, four "
+                           "corners), 1.48 apart at ff, 85 C"),
+    "steer_ratio_n": (1.4, "the mirror that hands the P tail to the N tail runs at 1:1.4: near "
+                           "VDD at ff Mp is in triode (Vdsat 0.35 V at Vsd 0.15 V, bench headroom) "
+                           "and the crossing falls to 13.2 MHz, while more N current lowers the "
+                           "margin at ss, -40 C with low R and C (bench ac at 1.55 V, loaded "
+                           "schematic, ff MHz and ss deg: 1:1.6 gave 18.1 and 58.9, 1:2.0 24.1 and 56.1, "
+                           "1:1.0 16.5 and 62.3)"),
     "long_mirrors": (True, "the summing sources and the bottom mirror are long devices, because "
                            "their gm is several times the pair's and their mismatch dominates "
                            "the offset"),
@@ -103,9 +110,38 @@ FIXED = {
 # pair-type replica devices of the switch levels, uA/um at one unit
 REPLICA_DENSITY = {"replica_pair_n": 2.5e-6, "replica_pair_p": 1.0e-6}
 
-# handovers (10, 50 and 90 % of the tail in the switch) and loop figures, loaded schematic
+# handovers on the loaded schematic, from a DC sweep of the follower's input (5 mV steps):
+# OUT where each tail has 10, 50 and 90 % of its current in its switch, and the share at VDD/2
 HANDOVERS = [
+    "tt: N tail 90/50/10 % at 0.588/0.687/0.788 V, P tail 10/50/90 % at 1.173/1.310/1.437 V; "
+    "VDD/2 = 0.900 V sits 112 mV above the N 10 % point and 273 mV below the P one",
+    "ss_1v70_m40 and ss_1v70_m40_lowrc: N 0.630/0.715/0.804 V, P 0.892/1.013/1.123 V; "
+    "VDD/2 = 0.850 V sits 46 mV above the N 10 % point and 42 mV below the P one, with 3.0 "
+    "and 4.7 % of the tails in the switches",
+    "ff_1v95_85: N 0.554/0.666/0.780 V, P 1.482/1.635/1.780 V; VDD/2 = 0.975 V sits 195 mV "
+    "above the N 10 % point and 507 mV below the P one",
 ]
+
+# loop-gain probe (bench ac) at OUT = 0.15 V, VDD/2 and VDD - 0.15 V on the loaded schematic,
+# ratios 1.6 and 1.4: unity-gain frequency in MHz and phase margin in deg
+LOOP = {
+    "tt": ((31.4, 87.2), (33.3, 77.0), (23.8, 67.7)),
+    "ss_1v70_m40": ((36.3, 92.1), (35.5, 82.0), (32.1, 75.4)),
+    "ff_1v95_85": ((22.0, 83.8), (32.4, 70.3), (13.2, 69.7)),
+    "ss_1v70_m40_lowrc": ((37.8, 76.6), (37.0, 65.9), (34.3, 60.2)),
+}
+
+# Tail-node edges of the end steps on the loaded schematic: steepest rate of tp in the low-end
+# falling step and of tn in the high-end rising step (V/ns), and the most that the pair then
+# carries above its tail sources (uA), which gives the node's capacitance.
+TAIL_EDGES = {
+    "tt": ((0.351, 172.7), (0.402, 84.4)),
+    "ss_1v70_m40": ((0.396, 211.6), (0.407, 86.7)),
+    "ff_1v95_85": ((0.295, 134.7), (0.394, 80.4)),
+    "ss_1v70_m40_lowrc": ((0.396, 211.7), (0.407, 86.7)),
+}
+SUMMING_SPARE = 5e-6
+IQ_LIMIT = 800e-6
 
 # kit passives (sky130_fd_pr__res_high_po and cap_mim_m3_1 model cards)
 RZ_WIDTH = 1.41
@@ -291,6 +327,11 @@ def procedure():
            f"{DEPARTURES['summing_margin'][0]}: {i_sum * 1e6:.0f} uA ({units_sum:g} units); "
            f"slew {2 * i_tail / (2 * cc) / 1e6:.1f} V/us with both pairs, "
            f"{i_tail / (2 * cc) / 1e6:.1f} V/us with one")
+    need = summing_need(i_tail)
+    say(7, f"by tail plus C dV/dt plus {SUMMING_SPARE * 1e6:.0f} uA the sources need "
+           f"{need * 1e6:.0f} uA each, {2 * (need - i_sum) * 1e6:.0f} uA more supply than "
+           f"{i_sum * 1e6:.0f} uA, beyond the {IQ_LIMIT * 1e6:.0f} uA supply limit, so the "
+           f"blanket margin stays")
 
     # bias units and mirrors
     f, l, g = CHOICES["ref_n"]
@@ -341,6 +382,18 @@ def procedure():
         s[tag] = (f, width(UNIT, dens), l)
     for line in HANDOVERS:
         say("equalize", line)
+    for corner, levels in LOOP.items():
+        text = ", ".join(f"{name} {ugf:.1f} MHz {pm:.1f} deg p2 {second_pole(ugf, pm)}"
+                         for name, (ugf, pm) in zip(("0.15 V", "VDD/2", "VDD - 0.15 V"), levels))
+        ugfs = [ugf for ugf, _ in levels]
+        say("equalize", f"{corner}: {text}; largest over least {max(ugfs) / min(ugfs):.2f}")
+    for side, ratio_name, g in (("P", "steer_ratio_p", DEPARTURES["pair_p_gm_id"][0]),
+                                ("N", "steer_ratio_n", CHOICES["pair_n"][2])):
+        tail_end = (1 + DEPARTURES[ratio_name][0]) * i_tail
+        gbw_end = g * tail_end / 2 / (2 * math.pi * 2 * cc)
+        say("equalize", f"pair_gbw revisited: the {side} pair alone at its end carries "
+                        f"{tail_end * 1e6:.0f} uA, a one-pair GBW near {gbw_end / 1e6:.1f} MHz at "
+                        f"tt from the tables")
 
     i_branch = i_sum - i_tail / 2
     f, l, g = CHOICES["casc_p"]
@@ -401,6 +454,24 @@ def procedure():
         if name != "swing_vdsat" or bound != SWING_VDSAT:
             print(f"  {name}: {reason}")
     return s
+
+
+def second_pole(ugf, pm):
+    """p2 from the phase margin at the crossing, PM = 90 deg - atan(f_u / p2)."""
+    if pm >= 90:
+        return "not set by the margin"
+    return f"{ugf / math.tan(math.radians(90 - pm)):.0f} MHz"
+
+
+def summing_need(i_tail):
+    """Largest one-side tail, plus the tail node's C dV/dt, plus the spare, over the corners."""
+    need = 0.0
+    for (rate_p, excess_p), (rate_n, excess_n) in TAIL_EDGES.values():
+        for ratio, rate, excess in ((DEPARTURES["steer_ratio_p"][0], rate_p, excess_p),
+                                    (DEPARTURES["steer_ratio_n"][0], rate_n, excess_n)):
+            capacitance = excess * 1e-6 / (rate * 1e9)
+            need = max(need, (1 + ratio) * i_tail + capacitance * rate * 1e9 + SUMMING_SPARE)
+    return need
 
 
 def diode_width(flavour, L, vgs):

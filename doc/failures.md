@@ -163,3 +163,42 @@ loaded schematic its operating point moved OUT by 135 uV against the hsa one, so
 not give the same circuit. The sweep now keeps signoff's settings and starts
 each point from `.nodeset` values taken from the operating point of the parameter run, with
 reltol tightened to 1e-6 for microvolt shifts. A sweep of 76 groups then takes about 15 s.
+
+## Slew rates apart at the low end with the current switches
+
+With the switches in (ratios 1.6 and 1.4, summing sources at 2 times both tails), the low-end
+step on the loaded schematic rises at 17.4 V/us and falls at 24.6 V/us at ss_1v70_m40 (29 %,
+bench ends), 28 % at tt and 32 % at ss_1v70_m40_lowrc. Device currents at the middle of each
+edge, printed from a transient of the end step (a working script, not kept), show two causes at
+ss_1v70_m40. In the rising edge the P tail node follows OUT up and takes C dV/dt of the tail
+current, so the conducting device MP2 carries 45.5 uA of the 54.8 uA that the tail and its
+mirror supply. In the falling edge tp follows INP down and discharges through MP1, which
+carries 60.2 uA. Also, INP at the top of the low-end step (0.65 V) reaches the N handover, so
+the N switch gives the P mirror 19.3 uA instead of 22.3 uA. A ratio scales both edges alike and
+does not help. Not fixed: the row needs a smaller P tail node (its well rides on it) or a
+later N handover, and neither was tried.
+
+## Output-side bottom cascode off with the tail node loaded
+
+With the estimated 220 fF on the P tail node, the cascodes bench gives 0.09 uA at tt and below
+0.01 uA at ss_1v70_m40 (loaded schematic, row slew_cascodes 5 uA), in the mid-supply and the
+low-end steps. In the low-end falling step tp falls at up to 0.40 V/ns and MP1 carries up to
+212 uA above its tail (ss_1v70_m40), so the node holds about 0.53 pF. Summing sources of tail
+plus C dV/dt plus 5 uA would need 282 uA each, which takes the supply past 800 uA, and 3 times
+both tails lowered the high-end phase margin by 2 deg. Not fixed.
+
+## Ratio of the crossings against the high-end phase margin
+
+On the loaded schematic no N mirror ratio meets both the 1.5 ratio and 60 deg. At ff_1v95_85
+with OUT at VDD - 0.15 V, Mp has Vdsat 0.35 V at Vsd 0.15 V and gds 1328 uS against gm 1180 uS
+(bench headroom), so the output stage gives a gain near 3 and the crossing is 13.2 MHz against
+32.4 MHz at VDD/2. Mp cannot be made sparser, because step 4 holds its Vsg at ff above what the
+top branch needs. At ss_1v70_m40_lowrc the N pair alone, at 2.4 tails, crosses at 42 MHz from
+1.1 to 1.5 V with 56.4 deg (bench cmr, ratio 1.4). Attempts, each with bench ac on the loaded
+schematic (ff at 1.8 V, ss_1v70_m40_lowrc at 1.55 V):
+
+1. Ratio 1.8: 22.1 MHz at ff (ratio 1.48 there), 57.5 deg at ss_1v70_m40_lowrc.
+2. Ratio 1.8 with the summing sources at 3 times both tails: 20.7 MHz, 55.5 deg.
+3. Ratio 1.0: 16.5 MHz at ff, 62.3 deg at 1.55 V but 59.9 deg at 1.35 V, and 14.7 MHz at tt.
+
+The design keeps 1.4. The rows cmr_ugf_ratio and cmr_pm stay unmet on the loaded schematic.
