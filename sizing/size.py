@@ -63,7 +63,7 @@ DEPARTURES = {
                            "ratio of the gm tables: the low end then reads 22.0 to 37.8 MHz against "
                            "32.4 to 37.0 MHz at VDD/2 (bench ac at 0.15 V, loaded schematic, four "
                            "corners), 1.48 apart at ff, 85 C"),
-    "steer_ratio_n": (1.4, "the mirror that hands the P tail to the N tail runs at 1:1.4: near "
+    "steer_ratio_n": (0.8, "the mirror that hands the P tail to the N tail runs at 1:1.4: near "
                            "VDD at ff Mp is in triode (Vdsat 0.35 V at Vsd 0.15 V, bench headroom) "
                            "and the crossing falls to 13.2 MHz, while more N current lowers the "
                            "margin at ss, -40 C with low R and C (bench ac at 1.55 V, loaded "
@@ -106,6 +106,8 @@ FIXED = {
     "clamp_p": ("pfet_01v8", 2.0, 0.15),
     "clamp_n": ("nfet_01v8", 1.0, 0.15),
 }
+
+STEER_L = 0.5
 
 # pair-type replica devices of the switch levels, uA/um at one unit
 REPLICA_DENSITY = {"replica_pair_n": 2.5e-6, "replica_pair_p": 1.0e-6}
@@ -360,14 +362,16 @@ def procedure():
     s["steer_n"] = s["pair_n"]
     f, l, g = CHOICES["pair_p"]
     s["steer_p"] = (f, round(fingers(s["pair_p"][1] / 2) * FINGER, 2), l)
+    # The mirrors run at L = 0.5 um, so that their gate poles sit far above the crossing, and
+    # the P one at the tail's density, so that its drain loads the P tail node least.
     for side, tail in (("p", "tail_p"), ("n", "tail_n")):
         f, w, l = s[tail]
-        diode = fingers(w / 2) if side == "p" else fingers(w)
+        diode = fingers(w / 4) if side == "p" else fingers(w)
         diode += diode % 2
         out = round(diode * DEPARTURES[f"steer_ratio_{side}"][0])
         out += out % 2
-        s[f"steer_diode_{side}"] = (f, diode * FINGER, l)
-        s[f"steer_out_{side}"] = (f, out * FINGER, l)
+        s[f"steer_diode_{side}"] = (f, diode * FINGER, STEER_L)
+        s[f"steer_out_{side}"] = (f, out * FINGER, STEER_L)
         say("equalize", f"{side.upper()} tail mirror {diode}:{out} fingers ({out / diode:.2f}), "
                         f"{DEPARTURES[f'steer_ratio_{side}'][0] * tail_units * UNIT * 1e6:.0f} uA "
                         f"added at the far end of the range")
