@@ -117,6 +117,9 @@ is signed off. While open rows remain in signoff/pending, the verdict is SIGNOFF
 | signoff/poprail_core.toml | the extracted core | DRC, LVS, extraction, row core_pm, the layout fault |
 | signoff/poprail.toml | the extracted core | every locked row, the settling model and the project's own rows, at four corners |
 | signoff/poprail_schematic.toml | the loaded schematic | rows that read device internals, the Rz fault and the tail fault of the model |
+| benches/crossings.toml | the extracted core | short benches at the supply, temperature and passive crossings (`make crossings`, outside CI) |
+| benches/crossings_schematic.toml | the loaded schematic | the rows of device internals at the crossings (`make crossings`, outside CI) |
+| benches/corners.toml | the extracted core | 40 mismatch samples at tt and ff_1v95_85 (`make corners`, outside CI) |
 
 ## Benches
 
