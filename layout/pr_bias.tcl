@@ -48,19 +48,12 @@ proc draw_pr_bias {x0 y0 labels} {
     set well_right [expr {$x - 0.5 + 0.265}]
     set well_bottom [expr {[rows::lowest [lmap d [dict values $middle] {dict get $d y0}]] - 0.265}]
 
-    # XSP2 hangs 2 um under the rail because its own well (on sp) must clear the VDD
-    # well. Its guard reaches the channel down a strip outside the ring, since guard
-    # metal on two sides of one ring breaks mcon spacing at the corner.
+    # XSP2 hangs 2 um under the rail because its own well (on sp) must clear the VDD well
     set spec [dict get $specs XSP2]
     set xsp2 [rows::mos bias_XSP2 $spec [expr {$x + 1.3}] \
         [expr {$rail_low - 2.0 - [rows::height $spec]}] bot]
     lappend pins {*}[rows::wire $xsp2 sp]
-    set edge [dict get $xsp2 x1]
-    set ceiling [dict get $xsp2 y1]
-    set floor [dict get $xsp2 y0]
-    rows::rect metal1 [expr {$edge - 0.1}] [expr {$ceiling - 0.115}] [expr {$edge + 0.53}] [expr {$ceiling + 0.115}]
-    rows::rect metal1 [expr {$edge + 0.27}] $floor [expr {$edge + 0.53}] $ceiling
-    lappend pins [list sp [expr {$edge + 0.4}] $floor]
+    lappend pins [rows::guard_pin $xsp2 sp]
     set right [expr {max($right, [dict get $xsp2 x1])}]
 
     # upper PMOS row, gates up, standing on the VDD rail

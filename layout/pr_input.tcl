@@ -24,6 +24,9 @@ proc draw_pr_input {x0 y0 labels} {
     }
     set mtp [dict get $specs XMTP]
     set mtn [dict get $specs XMTN]
+    foreach name {MON MDN MSN MRTN MRN MRFP MSP MOP MDP MRFN MRTP MRP} {
+        set dev($name) [dict get $specs X$name]
+    }
     set quad_n [expr {2 * [rows::span $dummy(N)] + 2 * [rows::span $half(MN1)] + 2.4}]
     set quad_p [expr {2 * [rows::span $dummy(P)] + 2 * [rows::span $half(MP1)] + 1.5}]
     set centre [expr {$left + [rows::span $mtp] / 2.0}]
@@ -40,45 +43,50 @@ proc draw_pr_input {x0 y0 labels} {
 
     # N rows: B A under the channel, A B over it, tail beside the lower row. The lower
     # rows take other gate and drain columns so that their jogs miss the upper ones.
+    # The switch mirror sits beside the tail it feeds, the switch and the replicas of
+    # vsn beside the upper quad. Sources off the guard leave to the right past a 1.4 gap.
     set x [expr {$centre - $quad_n / 2.0}]
     set y [expr {$y0 + 2.1}]
     set lower_n [rows::place in [list DN1 $dummy(N) 0.5 MN2b $half(MN2) 1.4 MN1b $half(MN1) 0.5 \
-        DN2 $dummy(N) 1.0 MTN $mtn 0] $x $y top]
-    foreach {key options} {DN1 {} MN2b {gate 2 drop 3} MN1b {gate 2 drop 3 exit left} DN2 {} MTN {}} {
+        DN2 $dummy(N) 1.0 MTN $mtn 0.5 MON $dev(MON) 0.5 MDN $dev(MDN) 0] $x $y top]
+    foreach {key options} {DN1 {} MN2b {gate 2 drop 3} MN1b {gate 2 drop 3 exit left} DN2 {} MTN {}
+            MON {} MDN {}} {
         lappend pins_n {*}[rows::wire [dict get $lower_n $key] VSS {*}$options]
     }
     rows::rect metal1 $x [expr {$y - 0.385}] [rows::extent $lower_n x1] [expr {$y + 0.115}]
     set vss_low [expr {$y - 0.135}]
 
-    set channel_n [expr {[rows::extent $lower_n y1] + 0.4 + $track_pitch * 7}]
-    set upper_n [rows::place in [list DN3 $dummy(N) 0.5 MN1a $half(MN1) 1.4 MN2a $half(MN2) 0.5 \
-        DN4 $dummy(N) 0] $x [expr {$channel_n + 0.4}] bot]
-    foreach {key options} {DN3 {} MN1a {} MN2a {exit left} DN4 {}} {
+    set upper_entries [list DN3 $dummy(N) 0.5 MN1a $half(MN1) 1.4 MN2a $half(MN2) 0.5 \
+        DN4 $dummy(N) 1.0 MSN $dev(MSN) 1.4 MRTN $dev(MRTN) 0.5 MRN $dev(MRN) 1.4 MRFP $dev(MRFP) 0]
+    set n_nets [rows::nets [concat [list $mtn $half(MN1) $half(MN2)] \
+        [lmap key {MON MDN MSN MRTN MRN MRFP} {set dev($key)}]] VSS]
+    set channel_n [expr {[rows::extent $lower_n y1] + 0.4 + $track_pitch * ([llength $n_nets] + 1)}]
+    set upper_n [rows::place in $upper_entries $x [expr {$channel_n + 0.4}] bot]
+    foreach {key options} {DN3 {} MN1a {} MN2a {exit left} DN4 {} MSN {} MRTN {} MRN {} MRFP {}} {
         lappend pins_n {*}[rows::wire [dict get $upper_n $key] VSS {*}$options]
     }
     set y [rows::extent $upper_n y1]
     rows::rect metal1 $x [expr {$y - 0.115}] [rows::extent $upper_n x1] [expr {$y + 0.385}]
     set vss_high [expr {$y + 0.135}]
-    set tracks_n [rows::route $pins_n $channel_n {tn INP n1 n2 INN vtn} $stubs {{n1 n2} {INP INN}}]
 
-    # P rows in one n-well on tp, the same cross-quad
+    # P rows in one n-well on tp, the same cross-quad, and the P switch in the well
     set x [expr {$centre - $quad_p / 2.0}]
     set y [expr {$y + 2.0}]
     set lower_p [rows::place in [list DP1 $dummy(P) 0.5 MP2b $half(MP2) 0.5 MP1b $half(MP1) 0.5 \
-        DP2 $dummy(P) 0] $x $y top]
-    foreach {key options} {DP1 {} MP2b {gate 8 drop 17} MP1b {gate 8 drop 17} DP2 {}} {
+        DP2 $dummy(P) 0.5 MSP $dev(MSP) 0] $x $y top]
+    foreach {key options} {DP1 {} MP2b {gate 8 drop 17} MP1b {gate 8 drop 17} DP2 {} MSP {}} {
         lappend pins_p {*}[rows::wire [dict get $lower_p $key] tp {*}$options]
     }
-    set channel_p [expr {[rows::extent $lower_p y1] + 0.4 + $track_pitch * 5}]
+    set p_nets [rows::nets [list $half(MP1) $half(MP2) $dev(MSP)] tp]
+    set channel_p [expr {[rows::extent $lower_p y1] + 0.4 + $track_pitch * ([llength $p_nets] + 1)}]
     set upper_p [rows::place in [list DP3 $dummy(P) 0.5 MP1a $half(MP1) 0.5 MP2a $half(MP2) 0.5 \
         DP4 $dummy(P) 0] $x [expr {$channel_p + 0.4}] bot]
     foreach key {DP3 MP1a MP2a DP4} {
         lappend pins_p {*}[rows::wire [dict get $upper_p $key] tp]
     }
-    set tracks_p [rows::route $pins_p $channel_p {INP p1 p2 INN} $stubs {{p1 p2} {INP INN}}]
 
     # tp rails under and over the P rows, joined at both ends
-    set x1 [rows::extent $upper_p x1]
+    set x1 [expr {max([rows::extent $upper_p x1], [rows::extent $lower_p x1])}]
     set bottom [expr {$y - 0.385}]
     set top [expr {[rows::extent $upper_p y1] + 0.385}]
     rows::rect metal1 [expr {$x - 0.9}] $bottom [expr {$x1 + 0.9}] [expr {$y + 0.115}]
@@ -87,40 +95,81 @@ proc draw_pr_input {x0 y0 labels} {
     rows::rect metal1 [expr {$x1 + 0.5}] $bottom [expr {$x1 + 0.9}] $top
     rows::rect nwell [expr {$x - 1.2}] [expr {$y - 0.6}] [expr {$x1 + 1.2}] [expr {$top + 0.2}]
 
-    # P tail above, its gate finger under the vtp stub and its drain dropping on the tp rail
+    # P tail row: the tail with its gate finger under the vtp stub, the switch mirror
+    # output beside it, and the vsp replica in its own well 1.8 um further on
+    set top_nets {tp vtp dn vsp rp}
+    set channel_t [expr {$top + 0.4 + $track_pitch * ([llength $top_nets] + 1)}]
     set finger_pitch [expr {[dict get $mtp l] + 0.29}]
     set finger [expr {round(([dict get $stubs vtp] - $left - 0.57) / $finger_pitch - 0.5)}]
     set drops [lmap share {0.17 0.5 0.83} {expr {int(round($share * [dict get $mtp nf])) | 1}}]
-    foreach column $drops {
-        if {abs($column - $finger - 0.5) * $finger_pitch < 0.42} {
-            error "MTP drain column $column meets the gate pin"
-        }
-    }
-    set tail [rows::mos in_MTP $mtp $left [expr {$top + 2.2}] bot]
-    set pins [rows::wire $tail VDD gate $finger drop $drops]
-    foreach pin $pins {
-        lassign $pin net x y
+    set tails [rows::place in [list MTP $mtp 0.5 MOP $dev(MOP) 1.8 MRP $dev(MRP) 0] \
+        $left [expr {$channel_t + 0.4}] bot]
+    set pins_t [rows::wire [dict get $tails MTP] VDD gate $finger drop $drops]
+    foreach pin $pins_t {
+        lassign $pin net x_pin
         if {$net eq "tp"} {
-            rows::rect metal1 [expr {$x - 0.13}] [expr {$top - 0.2}] [expr {$x + 0.13}] $y
-        } else {
-            set vtp_y [expr {[dict get $tail y0] - 1.1}]
-            rows::rect metal1 [expr {$x - 0.13}] $vtp_y [expr {$x + 0.13}] $y
-            rows::via1 $x $vtp_y
-            rows::via2 $x $vtp_y
-            dict set stubs vtp $x
+            lappend pins_t [list tp $x_pin [expr {$top - 0.25}]]
         }
     }
-    set y [dict get $tail y1]
-    rows::rect metal1 [dict get $tail x0] [expr {$y - 0.115}] [dict get $tail x1] [expr {$y + 0.385}]
-    set vdd_rail [expr {$y + 0.135}]
-    set height [expr {$y + 2.5 - $y0}]
-    set width [expr {[dict get $tail x1] + 1.9 - $x0}]
+    lappend pins_t {*}[rows::wire [dict get $tails MOP] VDD]
+    lappend pins_t {*}[rows::wire [dict get $tails MRP] rp]
+    lappend pins_t [rows::guard_pin [dict get $tails MRP] rp]
+
+    # second PMOS row back to back with the first on one VDD rail, gates up
+    set vdd_devices [dict remove $tails MRP]
+    set y [rows::extent $vdd_devices y1]
+    dict for {key device} $vdd_devices {
+        if {abs([dict get $device y1] - $y) > 0.001} {
+            error "$key misses the VDD rail"
+        }
+    }
+    set lifted [rows::place in [list MDP $dev(MDP) 0.5 MRFN $dev(MRFN) 0.5 MRTP $dev(MRTP) 0] \
+        $left [expr {$y + 0.5}] top]
+    set pins_l {}
+    foreach key {MDP MRFN MRTP} {
+        lappend pins_l {*}[rows::wire [dict get $lifted $key] VDD]
+    }
+    set rail_right [expr {max([rows::extent $vdd_devices x1], [rows::extent $lifted x1])}]
+    rows::rect metal1 $left [expr {$y - 0.115}] $rail_right [expr {$y + 0.615}]
+    set vdd_rail [expr {$y + 0.25}]
+    rows::rect nwell [expr {$left - 0.265}] [expr {[rows::extent $vdd_devices y0] - 0.265}] \
+        [expr {[rows::extent $vdd_devices x1] + 0.265}] [expr {$y + 0.265}]
+    rows::rect nwell [expr {$left - 0.265}] [expr {$y + 0.235}] \
+        [expr {[rows::extent $lifted x1] + 0.265}] [expr {[rows::extent $lifted y1] + 0.265}]
+    set l_nets [rows::nets [lmap key {MDP MRFN MRTP} {set dev($key)}] VDD]
+    set channel_l [expr {[rows::extent $lifted y1] + 0.4 + $track_pitch * ([llength $l_nets] + 1)}]
+
+    # risers on metal3 join each internal net's tracks across the rows
+    set risers [dict create]
+    set x_riser [expr {$centre + $quad_p / 2.0 + 2.0}]
+    foreach net {dp vsp dn vsn rp} {
+        dict set risers $net $x_riser
+        set x_riser [expr {$x_riser + 1.2}]
+    }
+    set ends [dict merge $stubs $risers]
+    set tracks_n [rows::route $pins_n $channel_n [concat {tn INP n1 n2 INN vtn} $n_nets] $ends \
+        {{n1 n2} {INP INN}}]
+    set tracks_p [rows::route $pins_p $channel_p [concat {INP p1 p2 INN} $p_nets] $ends \
+        {{p1 p2} {INP INN}}]
+    set tracks_t [rows::route $pins_t $channel_t $top_nets $ends]
+    set tracks_l [rows::route $pins_l $channel_l $l_nets $ends]
+    set tables [list $tracks_n $tracks_p $tracks_t $tracks_l]
+    dict for {net x} $risers {
+        set contacts [rows::track_contacts $net $x $tables]
+        rows::rect metal3 [expr {$x - 0.3}] [expr {[rows::lowest $contacts] - 0.3}] \
+            [expr {$x + 0.3}] [expr {[rows::highest $contacts] + 0.3}]
+    }
+
+    set height [expr {$channel_l + 0.5 - $y0}]
+    set right [rows::highest [lmap devices [list $lower_n $upper_n $lower_p $tails $lifted] \
+        {rows::extent $devices x1}]]
+    set width [expr {$right + 1.9 - $x0}]
 
     # stubs
     set ports [dict create]
     dict for {net x} $stubs {
         set w [expr {$net in {VDD VSS} ? 2.0 : 0.6}]
-        set contacts [rows::track_contacts $net $x [list $tracks_n $tracks_p]]
+        set contacts [rows::track_contacts $net $x $tables]
         switch $net {
             VDD {
                 rows::rail_tap $x $vdd_rail $w
@@ -130,9 +179,6 @@ proc draw_pr_input {x0 y0 labels} {
                 rows::rail_tap $x $vss_low $w
                 rows::rail_tap $x $vss_high $w
                 lappend contacts $vss_low
-            }
-            vtp {
-                lappend contacts $vtp_y
             }
         }
         rows::stub $net $x $w [rows::lowest $contacts] [expr {$y0 + $height}] $labels

@@ -176,6 +176,31 @@ proc rows::wire {device guard_net args} {
     return $pins
 }
 
+# Guard net of a ring with metal on its far side only, brought to the channel down a
+# strip past the right edge. Guard metal on both sides of one ring breaks mcon spacing
+# at the corner. Returns the pin at the gate-side edge.
+proc rows::guard_pin {device net} {
+    dict with device {}
+    set far [expr {$dir > 0 ? $y0 : $y1}]
+    set near [expr {$dir > 0 ? $y1 : $y0}]
+    rect metal1 [expr {$x1 - 0.1}] [expr {$far - 0.115}] [expr {$x1 + 0.53}] [expr {$far + 0.115}]
+    rect metal1 [expr {$x1 + 0.27}] $y0 [expr {$x1 + 0.53}] $y1
+    return [list $net [expr {$x1 + 0.4}] $near]
+}
+
+# Nets that a row of specs brings to its channel (terminals off the guard)
+proc rows::nets {specs guard} {
+    set nets {}
+    foreach spec $specs {
+        foreach net [lrange [dict get $spec nets] 0 2] {
+            if {$net ne $guard && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
 # Channel router
 #
 # Every net gets its own met2 track, reached by met1 jogs. Pins at or above top
