@@ -60,7 +60,9 @@ proc draw_pr_input {x0 y0 labels} {
         DN4 $dummy(N) 1.0 MSN $dev(MSN) 1.4 MRTN $dev(MRTN) 0.5 MRN $dev(MRN) 1.4 MRFP $dev(MRFP) 0]
     set n_nets [rows::nets [concat [list $mtn $half(MN1) $half(MN2)] \
         [lmap key {MON MDN MSN MRTN MRN MRFP} {set dev($key)}]] VSS]
-    set channel_n [expr {[rows::extent $lower_n y1] + 0.4 + $track_pitch * ([llength $n_nets] + 1)}]
+    set shared_n {{INP dp} {n1 dn rn} {n2 vsn} {INN vsp}}
+    set count [rows::track_count $n_nets $shared_n]
+    set channel_n [expr {[rows::extent $lower_n y1] + 0.4 + $track_pitch * ($count + 1)}]
     set upper_n [rows::place in $upper_entries $x [expr {$channel_n + 0.4}] bot]
     foreach {key options} {DN3 {} MN1a {} MN2a {exit left} DN4 {} MSN {} MRTN {} MRN {} MRFP {}} {
         lappend pins_n {*}[rows::wire [dict get $upper_n $key] VSS {*}$options]
@@ -78,7 +80,9 @@ proc draw_pr_input {x0 y0 labels} {
         lappend pins_p {*}[rows::wire [dict get $lower_p $key] tp {*}$options]
     }
     set p_nets [rows::nets [list $half(MP1) $half(MP2) $dev(MSP)] tp]
-    set channel_p [expr {[rows::extent $lower_p y1] + 0.4 + $track_pitch * ([llength $p_nets] + 1)}]
+    set shared_p {{p1 dp} {p2 vsp}}
+    set count [rows::track_count $p_nets $shared_p]
+    set channel_p [expr {[rows::extent $lower_p y1] + 0.4 + $track_pitch * ($count + 1)}]
     set upper_p [rows::place in [list DP3 $dummy(P) 0.5 MP1a $half(MP1) 0.5 MP2a $half(MP2) 0.5 \
         DP4 $dummy(P) 0] $x [expr {$channel_p + 0.4}] bot]
     foreach key {DP3 MP1a MP2a DP4} {
@@ -98,7 +102,9 @@ proc draw_pr_input {x0 y0 labels} {
     # P tail row: the tail with its gate finger under the vtp stub, the switch mirror
     # output beside it, and the vsp replica in its own well 1.8 um further on
     set top_nets {tp vtp dn vsp rp}
-    set channel_t [expr {$top + 0.4 + $track_pitch * ([llength $top_nets] + 1)}]
+    set shared_t {{vtp dn}}
+    set count [rows::track_count $top_nets $shared_t]
+    set channel_t [expr {$top + 0.4 + $track_pitch * ($count + 1)}]
     set finger_pitch [expr {[dict get $mtp l] + 0.29}]
     set finger [expr {round(([dict get $stubs vtp] - $left - 0.57) / $finger_pitch - 0.5)}]
     set drops [lmap share {0.17 0.5 0.83} {expr {int(round($share * [dict get $mtp nf])) | 1}}]
@@ -137,7 +143,9 @@ proc draw_pr_input {x0 y0 labels} {
     rows::rect nwell [expr {$left - 0.265}] [expr {$y + 0.235}] \
         [expr {[rows::extent $lifted x1] + 0.265}] [expr {[rows::extent $lifted y1] + 0.265}]
     set l_nets [rows::nets [lmap key {MDP MRFN MRTP} {set dev($key)}] VDD]
-    set channel_l [expr {[rows::extent $lifted y1] + 0.4 + $track_pitch * ([llength $l_nets] + 1)}]
+    set shared_l {{dn rp}}
+    set count [rows::track_count $l_nets $shared_l]
+    set channel_l [expr {[rows::extent $lifted y1] + 0.4 + $track_pitch * ($count + 1)}]
 
     # risers on metal3 join each internal net's tracks across the rows
     set risers [dict create]
@@ -147,12 +155,11 @@ proc draw_pr_input {x0 y0 labels} {
         set x_riser [expr {$x_riser + 1.2}]
     }
     set ends [dict merge $stubs $risers]
-    set tracks_n [rows::route $pins_n $channel_n [concat {tn INP n1 n2 INN vtn} $n_nets] $ends \
-        {{n1 n2} {INP INN}}]
-    set tracks_p [rows::route $pins_p $channel_p [concat {INP p1 p2 INN} $p_nets] $ends \
-        {{p1 p2} {INP INN}}]
-    set tracks_t [rows::route $pins_t $channel_t $top_nets $ends]
-    set tracks_l [rows::route $pins_l $channel_l $l_nets $ends]
+    set tracks_n [rows::route $pins_n $channel_n {tn INP n1 n2 INN vtn} $ends \
+        {{n1 n2} {INP INN}} $shared_n]
+    set tracks_p [rows::route $pins_p $channel_p {INP p1 p2 INN} $ends {{p1 p2} {INP INN}} $shared_p]
+    set tracks_t [rows::route $pins_t $channel_t $top_nets $ends {} $shared_t]
+    set tracks_l [rows::route $pins_l $channel_l $l_nets $ends {} $shared_l]
     set tables [list $tracks_n $tracks_p $tracks_t $tracks_l]
     dict for {net x} $risers {
         set contacts [rows::track_contacts $net $x $tables]

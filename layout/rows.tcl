@@ -205,42 +205,74 @@ proc rows::nets {specs guard} {
 #
 # Every net gets its own met2 track, reached by met1 jogs. Pins at or above top
 # come from the row over the channel. Tracks follow prefer unless two jogs from
-# opposite sides would meet, and nets in one matched group get equal spans.
+# opposite sides would meet, and nets in one matched group get equal spans. Nets in
+# one shared group take one track between them, so their spans must not overlap.
 
-proc rows::route {pins top prefer stubs {matched {}}} {
+proc rows::track_count {nets shared} {
+    set keys {}
+    foreach net $nets {
+        set key [track_key $net $nets $shared]
+        if {$key ni $keys} {
+            lappend keys $key
+        }
+    }
+    return [llength $keys]
+}
+
+proc rows::track_key {net nets shared} {
+    foreach group $shared {
+        if {$net in $group} {
+            foreach member $group {
+                if {$member in $nets} {
+                    return $member
+                }
+            }
+        }
+    }
+    return $net
+}
+
+proc rows::route {pins top prefer stubs {matched {}} {shared {}}} {
     variable track_pitch
     set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
-    set above [dict create]
+    set key [dict create]
     foreach net $nets {
-        dict set above $net {}
+        dict set key $net [track_key $net $nets $shared]
+    }
+    set keys [lsort -unique [dict values $key]]
+    set above [dict create]
+    foreach k $keys {
+        dict set above $k {}
     }
     foreach p $pins {
         lassign $p net_p x_p y_p
         foreach q $pins {
             lassign $q net_q x_q y_q
             if {$net_p eq $net_q || abs($x_p - $x_q) >= 0.42} continue
-            if {($y_p > $top - 0.01) == ($y_q > $top - 0.01)} {
+            set key_p [dict get $key $net_p]
+            set key_q [dict get $key $net_q]
+            if {$key_p eq $key_q || ($y_p > $top - 0.01) == ($y_q > $top - 0.01)} {
                 error "pins $p and $q too close (channel top $top)"
             }
             if {$y_p > $top - 0.01} {
-                dict lappend above $net_q $net_p
+                dict lappend above $key_q $key_p
             }
         }
     }
 
     # order the tracks: a net goes below every net that must stay above it
     set order {}
-    set rank [concat $prefer $nets]
-    while {[llength $order] < [llength $nets]} {
+    set rank [concat [lmap net $prefer {expr {[dict exists $key $net] ? [dict get $key $net] : $net}}] $keys]
+    while {[llength $order] < [llength $keys]} {
         set picked ""
-        foreach net $rank {
-            if {$net ni $nets || $net in $order} continue
+        foreach k $rank {
+            if {$k ni $keys || $k in $order} continue
             set ready 1
-            foreach upper [lsort -unique [dict get $above $net]] {
+            foreach upper [lsort -unique [dict get $above $k]] {
                 if {$upper ni $order} {set ready 0}
             }
             if {$ready} {
-                set picked $net
+                set picked $k
                 break
             }
         }
@@ -250,11 +282,9 @@ proc rows::route {pins top prefer stubs {matched {}}} {
         lappend order $picked
     }
 
-    set tracks [dict create]
+    # spans, then one track a key
     set spans [dict create]
-    foreach net $order {
-        set y [expr {$top - $track_pitch * ([dict size $tracks] + 1)}]
-        dict set tracks $net $y
+    foreach net $nets {
         set xs [lmap pin $pins {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]}}]
         if {[dict exists $stubs $net]} {
             lappend xs [dict get $stubs $net]
@@ -268,9 +298,24 @@ proc rows::route {pins top prefer stubs {matched {}}} {
             dict set spans $net [list $lo $hi]
         }
     }
-    dict for {net y} $tracks {
-        lassign [dict get $spans $net] lo hi
-        rect metal2 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
+    set tracks [dict create]
+    set index 0
+    foreach k $order {
+        incr index
+        set y [expr {$top - $track_pitch * $index}]
+        set taken {}
+        foreach net $nets {
+            if {[dict get $key $net] ne $k} continue
+            lassign [dict get $spans $net] lo hi
+            foreach span $taken {
+                if {$lo < [lindex $span 1] + 0.3 && [lindex $span 0] < $hi + 0.3} {
+                    error "$net overlaps another net on its shared track"
+                }
+            }
+            lappend taken [list $lo $hi]
+            dict set tracks $net $y
+            rect metal2 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
+        }
     }
     foreach pin $pins {
         lassign $pin net x y
