@@ -79,8 +79,8 @@ proc draw_pr_input {x0 y0 labels} {
     foreach {key options} {DP1 {} MP2b {gate 8 drop 17} MP1b {gate 8 drop 17} DP2 {} MSP {}} {
         lappend pins_p {*}[rows::wire [dict get $lower_p $key] tp {*}$options]
     }
-    set p_nets [rows::nets [list $half(MP1) $half(MP2) $dev(MSP)] tp]
-    set shared_p {{p1 dp} {p2 vsp}}
+    set p_nets [rows::nets [list $half(MP1) $half(MP2) $dev(MSP) $dev(MRP)] tp]
+    set shared_p {{p1 dp} {p2 vsp} {INP rp}}
     set count [rows::track_count $p_nets $shared_p]
     set channel_p [expr {[rows::extent $lower_p y1] + 0.4 + $track_pitch * ($count + 1)}]
     set upper_p [rows::place in [list DP3 $dummy(P) 0.5 MP1a $half(MP1) 0.5 MP2a $half(MP2) 0.5 \
@@ -99,16 +99,21 @@ proc draw_pr_input {x0 y0 labels} {
     rows::rect metal1 [expr {$x1 + 0.5}] $bottom [expr {$x1 + 0.9}] $top
     rows::rect nwell [expr {$x - 1.2}] [expr {$y - 0.6}] [expr {$x1 + 1.2}] [expr {$top + 0.2}]
 
-    # P tail row: the tail with its gate finger under the vtp stub, the switch mirror
-    # output beside it, and the vsp replica in its own well 1.8 um further on
-    set top_nets {tp vtp dn vsp rp}
+    # vsp replica beside the upper P row in a well of its own on rp, clear of the tp well
+    set replica [rows::mos in_MRP $dev(MRP) [expr {$x1 + 2.8}] [expr {$channel_p + 0.4}] bot]
+    lappend pins_p {*}[rows::wire $replica rp]
+    lappend pins_p [rows::guard_pin $replica rp]
+
+    # P tail row: the tail with its gate finger under the vtp stub and the switch
+    # mirror output beside it
+    set top_nets {tp vtp dn}
     set shared_t {{vtp dn}}
     set count [rows::track_count $top_nets $shared_t]
     set channel_t [expr {$top + 0.4 + $track_pitch * ($count + 1)}]
     set finger_pitch [expr {[dict get $mtp l] + 0.29}]
     set finger [expr {round(([dict get $stubs vtp] - $left - 0.57) / $finger_pitch - 0.5)}]
     set drops [lmap share {0.17 0.5 0.83} {expr {int(round($share * [dict get $mtp nf])) | 1}}]
-    set tails [rows::place in [list MTP $mtp 0.5 MOP $dev(MOP) 1.8 MRP $dev(MRP) 0] \
+    set tails [rows::place in [list MTP $mtp 0.5 MOP $dev(MOP) 0] \
         $left [expr {$channel_t + 0.4}] bot]
     set pins_t [rows::wire [dict get $tails MTP] VDD gate $finger drop $drops]
     foreach pin $pins_t {
@@ -118,13 +123,10 @@ proc draw_pr_input {x0 y0 labels} {
         }
     }
     lappend pins_t {*}[rows::wire [dict get $tails MOP] VDD]
-    lappend pins_t {*}[rows::wire [dict get $tails MRP] rp]
-    lappend pins_t [rows::guard_pin [dict get $tails MRP] rp]
 
     # second PMOS row back to back with the first on one VDD rail, gates up
-    set vdd_devices [dict remove $tails MRP]
-    set y [rows::extent $vdd_devices y1]
-    dict for {key device} $vdd_devices {
+    set y [rows::extent $tails y1]
+    dict for {key device} $tails {
         if {abs([dict get $device y1] - $y) > 0.001} {
             error "$key misses the VDD rail"
         }
@@ -135,11 +137,11 @@ proc draw_pr_input {x0 y0 labels} {
     foreach key {MDP MRFN MRTP} {
         lappend pins_l {*}[rows::wire [dict get $lifted $key] VDD]
     }
-    set rail_right [expr {max([rows::extent $vdd_devices x1], [rows::extent $lifted x1])}]
+    set rail_right [expr {max([rows::extent $tails x1], [rows::extent $lifted x1])}]
     rows::rect metal1 $left [expr {$y - 0.115}] $rail_right [expr {$y + 0.615}]
     set vdd_rail [expr {$y + 0.25}]
-    rows::rect nwell [expr {$left - 0.265}] [expr {[rows::extent $vdd_devices y0] - 0.265}] \
-        [expr {[rows::extent $vdd_devices x1] + 0.265}] [expr {$y + 0.265}]
+    rows::rect nwell [expr {$left - 0.265}] [expr {[rows::extent $tails y0] - 0.265}] \
+        [expr {[rows::extent $tails x1] + 0.265}] [expr {$y + 0.265}]
     rows::rect nwell [expr {$left - 0.265}] [expr {$y + 0.235}] \
         [expr {[rows::extent $lifted x1] + 0.265}] [expr {[rows::extent $lifted y1] + 0.265}]
     set l_nets [rows::nets [lmap key {MDP MRFN MRTP} {set dev($key)}] VDD]
@@ -168,8 +170,8 @@ proc draw_pr_input {x0 y0 labels} {
     }
 
     set height [expr {$channel_l + 0.5 - $y0}]
-    set right [rows::highest [lmap devices [list $lower_n $upper_n $lower_p $tails $lifted] \
-        {rows::extent $devices x1}]]
+    set right [rows::highest [concat [dict get $replica x1] [lmap devices \
+        [list $lower_n $upper_n $lower_p $tails $lifted] {rows::extent $devices x1}]]]
     set width [expr {$right + 1.9 - $x0}]
 
     # stubs
