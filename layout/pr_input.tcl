@@ -124,17 +124,19 @@ proc draw_pr_input {x0 y0 labels} {
     }
     lappend pins_t {*}[rows::wire [dict get $tails MOP] VDD]
 
-    # second PMOS row back to back with the first on one VDD rail, gates up
+    # second PMOS row back to back with the first on one VDD rail, gates up, the switch
+    # mirror diode over its output and the replica sources from the left
     set y [rows::extent $tails y1]
     dict for {key device} $tails {
         if {abs([dict get $device y1] - $y) > 0.001} {
             error "$key misses the VDD rail"
         }
     }
-    set lifted [rows::place in [list MDP $dev(MDP) 0.5 MRFN $dev(MRFN) 0.5 MRTP $dev(MRTP) 0] \
-        $left [expr {$y + 0.5}] top]
+    set lifted [rows::place in [list MRTP $dev(MRTP) 0.5 MRFN $dev(MRFN) 0] $left [expr {$y + 0.5}] top]
+    set x_diode [expr {max([dict get $tails MOP x0], [rows::extent $lifted x1] + 0.5)}]
+    dict set lifted MDP [rows::mos in_MDP $dev(MDP) $x_diode [expr {$y + 0.5}] top]
     set pins_l {}
-    foreach key {MDP MRFN MRTP} {
+    foreach key {MRTP MRFN MDP} {
         lappend pins_l {*}[rows::wire [dict get $lifted $key] VDD]
     }
     set rail_right [expr {max([rows::extent $tails x1], [rows::extent $lifted x1])}]
@@ -145,7 +147,7 @@ proc draw_pr_input {x0 y0 labels} {
     rows::rect nwell [expr {$left - 0.265}] [expr {$y + 0.235}] \
         [expr {[rows::extent $lifted x1] + 0.265}] [expr {[rows::extent $lifted y1] + 0.265}]
     set l_nets [rows::nets [lmap key {MDP MRFN MRTP} {set dev($key)}] VDD]
-    set shared_l {{dn rp}}
+    set shared_l {{vtp dn}}
     set count [rows::track_count $l_nets $shared_l]
     set channel_l [expr {[rows::extent $lifted y1] + 0.4 + $track_pitch * ($count + 1)}]
 
