@@ -61,9 +61,10 @@ phase margin 67.4 deg at ss_1v70_m40_lowrc (row loaded_pm), least cascode curren
 quiescent current 164.8 to 196.6 uA from 1.6 to 1.8 V at ss_1v70_m40 (rows loop_headroom and
 loop_iq), least top-branch headroom 63.2 mV at ff_1v95_85 (row top_headroom).
 
-The drawn core passes DRC in KLayout and Magic and LVS, and its extracted phase margin is 75.1
-to 86.9 deg over the three corners of the kind-analog configuration (row core_pm,
-`signoff run signoff/poprail_core.toml`). Its area is 26,926 um2.
+The drawn core passes DRC in KLayout and Magic and LVS, and its extracted phase margin is 74.6
+to 85.4 deg over the three corners of the kind-analog configuration (row core_pm,
+`signoff run signoff/poprail_core.toml` on commit d2277c7, with the current switches drawn). Its
+area is 31,523 um2.
 
 Two figures outside the binding rows are worth knowing. At ff_1v95_85 the power-down current
 is 5.6 uA on the schematic, most of it leakage of the lvt output PMOS into the load, and the
@@ -189,7 +190,7 @@ out of the pin, the load's own current not counted).
 | block | ports (then VDD VSS) | contents |
 |---|---|---|
 | pr_bias | IBIAS PD vbnc vbp vbpc vtn vtp vabn vabp pdbuf pdb | reference diode, PMOS references, low-voltage cascode gates, the two class-AB stacks, the PD decode and the power-down switches |
-| pr_input | INP INN vtn vtp n1 n2 p1 p2 | nfet_01v8_lvt and pfet_01v8_lvt pairs with their tails; the P pair's well is on its common source |
+| pr_input | INP INN vtn vtp n1 n2 p1 p2 | nfet_01v8_lvt and pfet_01v8_lvt pairs with their tails; the P pair's well is on its common source; a current switch on each tail with the mirror that hands its current to the other tail, and replica bias for the switch gates |
 | pr_fold | n1 n2 p1 p2 vbp vbpc vbnc gp gn fa fb | summing sources and cascodes on top, cascoded mirror at the bottom |
 | pr_classab | gp gn fa fb vabp vabn (VSS only) | class-AB pair between the output gates and its twin in the mirror branch |
 | pr_output | gp gn OUT pdbuf pdb | Mp, Mn, Cc and Rz on each gate, power-down clamps |
@@ -215,9 +216,22 @@ between two rows with one metal2 track a net. The summing stage, the class-AB pa
 output stage strap their devices in their own ways, so they keep their own device helpers and
 use only its snap, rect and span.
 
+In the input block the current switches and their bias are drawn to the right of the quads.
+Each switch mirror output is placed next to the tail it feeds, in the tail's orientation: MOP
+beside MTP in the tail row and MON beside MTN in the lower N row. MDP stands over MOP in a
+second PMOS row, which shares the VDD rail with the tail row and also holds the replica sources
+MRTP and MRFN, and MDN follows MON. MSP sits in the P pair's tp well at the end of the lower P
+row. MSN and the replica NMOS (MRTN, MRN, MRFP) continue the upper N row, and MRP has an n-well
+of its own on rp beside the upper P row, with its ring brought down to the channel on a metal1
+strip. The switch nets (dn, dp, vsn, vsp, rp) cross between the channels on metal3 risers.
+Nets whose spans do not overlap can share a channel track, so the new nets run on the quad
+tracks to their right (dp on the INP track of the N channel, for example) and the quad channels
+keep their height.
+
 | matched devices | drawing |
 |---|---|
 | input pairs MN1/MN2 and MP1/MP2 | cross-quads (A B over B A) from two halves of each device, a dummy at each row end |
+| switch mirrors MDP/MOP and MDN/MON | MOP and MON next to the tails they feed, same orientation; MDP over MOP, MDN beside MON |
 | summing sources MS1/MS2, bottom mirror MB1/MB2 | interdigitated in one array, drains strapped alternately |
 | cascodes MC1/MC2 and MD1/MD2 | mirrored blocks with an end dummy each |
 | class-AB pair and its twin | side by side, same orientation, each PMOS in its own n-well |
@@ -225,8 +239,9 @@ use only its snap, rect and span.
 
 ![layout](doc/layout.png)
 
-The core measures 26,926 um2 (0.027 mm2, signoff lvs figure) and carries 2,545 fF of extracted
-wiring (signoff pex figure), both from `signoff run signoff/poprail_core.toml` on this commit.
+The core measures 31,523 um2 (0.032 mm2, signoff lvs figure) and carries 2,915 fF of extracted
+wiring (signoff pex figure), both from `signoff run signoff/poprail_core.toml` on commit d2277c7.
+The input block's internal nets are loaded in spice/poprail_loaded.spice from the same run.
 Every extracted figure is from a capacitance-only extraction. With wire resistance as well the
 phase margin at ss_1v70_m40_lowrc was 1.4 deg lower in a review run (doc/design_review.rst,
 R5.2).
