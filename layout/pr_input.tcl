@@ -1,4 +1,4 @@
-# Layout of the poprail input pairs
+# Layout of the poprail input stage
 
 proc draw_pr_input {x0 y0 labels} {
     namespace upvar ::rows track_pitch track_pitch
@@ -43,8 +43,8 @@ proc draw_pr_input {x0 y0 labels} {
 
     # N rows: B A under the channel, A B over it, tail beside the lower row. The lower
     # rows take other gate and drain columns so that their jogs miss the upper ones.
-    # The switch mirror sits beside the tail it feeds, the switch and the replicas of
-    # vsn beside the upper quad. Sources off the guard leave to the right past a 1.4 gap.
+    # The switch mirror follows the tail, and the N switch and the replica NMOS follow
+    # the upper quad. A source off the guard leaves to the right, so it gets a 1.4 gap.
     set x [expr {$centre - $quad_n / 2.0}]
     set y [expr {$y0 + 2.1}]
     set lower_n [rows::place in [list DN1 $dummy(N) 0.5 MN2b $half(MN2) 1.4 MN1b $half(MN1) 0.5 \
@@ -116,6 +116,8 @@ proc draw_pr_input {x0 y0 labels} {
     set tails [rows::place in [list MTP $mtp 0.5 MOP $dev(MOP) 0] \
         $left [expr {$channel_t + 0.4}] bot]
     set pins_t [rows::wire [dict get $tails MTP] VDD gate $finger drop $drops]
+
+    # the tail drains also run straight down to the tp rail
     foreach pin $pins_t {
         lassign $pin net x_pin
         if {$net eq "tp"} {
@@ -171,6 +173,7 @@ proc draw_pr_input {x0 y0 labels} {
             [expr {$x + 0.3}] [expr {[rows::highest $contacts] + 0.3}]
     }
 
+    # outline
     set height [expr {$channel_l + 0.5 - $y0}]
     set right [rows::highest [concat [dict get $replica x1] [lmap devices \
         [list $lower_n $upper_n $lower_p $tails $lifted] {rows::extent $devices x1}]]]
