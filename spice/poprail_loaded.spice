@@ -8,7 +8,7 @@ xout gp gn OUT pdbuf pdb VDD VSS pr_output
 
 * wire loads
 * Every extracted capacitor on a net, coupling included, summed by `python3 -m poprail.wire_loads`
-* over the netlist of `signoff run signoff/poprail_core.toml` (layout of commit d2277c7) and put
+* over the netlist of `signoff run signoff/poprail_core.toml` (layout of commit dee266d) and put
 * to VSS. The nets inside pr_input are reached by their ngspice names (xin.tp), so they need no
 * ports. The nets inside pr_bias and pr_output are left out.
 Cw_gp gp VSS 218f
@@ -21,7 +21,7 @@ Cw_p1 p1 VSS 106f
 Cw_p2 p2 VSS 110f
 Cw_out OUT VSS 49f
 Cw_inp INP VSS 48f
-Cw_inn INN VSS 47f
+Cw_inn INN VSS 48f
 Cw_ibias IBIAS VSS 20f
 Cw_pd PD VSS 13f
 Cw_vbp vbp VSS 467f
@@ -36,11 +36,11 @@ Cw_pdbuf pdbuf VSS 93f
 
 * inside the input block
 Cw_tp xin.tp VSS 233f
-Cw_tn xin.tn VSS 43f
-Cw_dn xin.dn VSS 62f
-Cw_dp xin.dp VSS 44f
+Cw_tn xin.tn VSS 37f
+Cw_dn xin.dn VSS 61f
+Cw_dp xin.dp VSS 35f
 Cw_vsn xin.vsn VSS 33f
 Cw_vsp xin.vsp VSS 28f
-Cw_rn xin.rn VSS 6f
+Cw_rn xin.rn VSS 5f
 Cw_rp xin.rp VSS 27f
 .ends poprail
