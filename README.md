@@ -62,9 +62,9 @@ quiescent current 164.8 to 196.6 uA from 1.6 to 1.8 V at ss_1v70_m40 (rows loop_
 loop_iq), least top-branch headroom 63.2 mV at ff_1v95_85 (row top_headroom).
 
 The drawn core passes DRC in KLayout and Magic and LVS, and its extracted phase margin is 74.7
-to 86.2 deg over the three corners of the kind-analog configuration (row core_pm,
-`signoff run signoff/poprail_core.toml` on commit dee266d, with the current switches drawn). Its
-area is 31,523 um2.
+to 86.3 deg over the three corners of the kind-analog configuration (row core_pm,
+`signoff run signoff/poprail_core.toml` on commit efdcc0f, with the current switches drawn). Its
+area is 29,864 um2.
 
 Two figures outside the binding rows are worth knowing. At ff_1v95_85 the power-down current
 is 5.6 uA on the schematic, most of it leakage of the lvt output PMOS into the load, and the
@@ -239,8 +239,8 @@ keep their height.
 
 ![layout](doc/layout.png)
 
-The core measures 31,523 um2 (0.032 mm2, signoff lvs figure) and carries 2,901 fF of extracted
-wiring (signoff pex figure), both from `signoff run signoff/poprail_core.toml` on commit dee266d.
+The core measures 29,864 um2 (0.030 mm2, signoff lvs figure) and carries 2,818 fF of extracted
+wiring (signoff pex figure), both from `signoff run signoff/poprail_core.toml` on commit efdcc0f.
 The input block's internal nets are loaded in spice/poprail_loaded.spice from the same run.
 Every extracted figure is from a capacitance-only extraction. With wire resistance as well the
 phase margin at ss_1v70_m40_lowrc was 1.4 deg lower in a review run (doc/design_review.rst,
