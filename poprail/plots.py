@@ -55,8 +55,9 @@ def _number(text, what):
 
 
 def read_cmr(path):
-    """(common mode in V, open-loop gain in dB) from the cmr bench's command.log."""
-    vcm, gain, swept = [], [], None
+    """(common mode in V, open-loop gain in dB, unity-gain frequency in MHz) from the cmr
+    bench's command.log."""
+    vcm, gain, ugf, swept = [], [], [], None
     for number, line in enumerate(_text(path).splitlines(), 1):
         line = line.strip()
         where = f"{path}, line {number}"
@@ -66,6 +67,7 @@ def read_cmr(path):
                 raise PlotError(f"{where}: garbled point line {line!r}")
             vcm.append(_number(match.group(1), f"{where}: vcm"))
             gain.append(_number(match.group(2), f"{where}: gain"))
+            ugf.append(_number(match.group(4), f"{where}: ugf"))
         elif line.startswith("points swept"):
             match = SWEPT.fullmatch(line)
             if not match:
@@ -79,7 +81,7 @@ def read_cmr(path):
         raise PlotError(f"{path}: {len(vcm)} point lines, but the bench swept {swept}")
     if np.any(np.diff(vcm) <= 0):
         raise PlotError(f"{path}: the common mode does not increase from point to point")
-    return np.array(vcm), np.array(gain)
+    return np.array(vcm), np.array(gain), np.array(ugf)
 
 
 def read_offset(path):
@@ -281,15 +283,18 @@ def plot_step(step, modelled, path, corner=STEP_CORNER):
 
 
 def plot_cmr(sweeps, path):
-    fig, (axis,) = _figure()
-    for corner, (vcm, gain) in sweeps.items():
-        axis.plot(vcm, gain, label=corner)
-    axis.axhline(GAIN_FLOOR_DB, color="k", lw=0.8, ls="--", label=f"{GAIN_FLOOR_DB} dB")
-    axis.set_xlabel("common mode (V)")
-    axis.set_ylabel("open-loop DC gain (dB)")
-    axis.set_title(f"Gain over common mode, {SOURCE}")
-    axis.legend(fontsize=8)
-    axis.grid(True, lw=0.3)
+    fig, (gain_axis, ugf_axis) = _figure(rows=2)
+    for corner, (vcm, gain, ugf) in sweeps.items():
+        gain_axis.plot(vcm, gain, label=corner)
+        ugf_axis.plot(vcm, ugf, label=corner)
+    gain_axis.axhline(GAIN_FLOOR_DB, color="k", lw=0.8, ls="--", label=f"{GAIN_FLOOR_DB} dB")
+    gain_axis.set_ylabel("open-loop DC gain (dB)")
+    gain_axis.set_title(f"Gain and unity-gain frequency over common mode, {SOURCE}")
+    gain_axis.legend(fontsize=8)
+    ugf_axis.set_xlabel("common mode (V)")
+    ugf_axis.set_ylabel("unity-gain frequency (MHz)")
+    for axis in (gain_axis, ugf_axis):
+        axis.grid(True, lw=0.3)
     _save(fig, path, _caption(sweeps))
 
 

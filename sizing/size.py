@@ -52,23 +52,22 @@ DEPARTURES = {
                         "cut settled in 48 ns against its 100 ns aim, and its phase margin fell "
                         "to 58.7 deg at ss, -40 C with low R and C under the drawn core's loads, "
                         "so the spare speed is spent on margin"),
-    "summing_margin": (2.0, "the summing sources carry 2 times both tails, not 1.2: the P pair's "
-                            "tail node discharges through the pair at the falling edge, and at "
-                            "1.2 and 1.5 the output-side bottom cascode fell to 0.07 and 0.08 uA. "
-                            "Tail plus C dV/dt plus 5 uA asks 282 uA (step 7), which the supply "
-                            "cannot carry, and 3 times both tails took the high-end phase margin "
-                            "at ss, -40 C with low R and C from 57.5 to 55.5 deg (bench ac at 1.55 "
-                            "V, loaded schematic, ratios 1.6 and 1.8)"),
+    "summing_margin": (2.0, "the summing sources carry 2 times both tails, not 1.2: at 1.2 and 1.5 "
+                            "the output-side bottom cascode fell to 0.07 and 0.08 uA. Tail plus "
+                            "C dV/dt plus 5 uA asks 282 uA (step 7), which the supply cannot "
+                            "carry, and 3 times both tails kept 0.69 uA at ss, -40 C with low R "
+                            "and C for 100 uA more supply and 59.8 deg of margin (benches "
+                            "cascodes and cmr, loaded schematic)"),
     "steer_ratio_p": (1.6, "the mirror that hands the N tail to the P tail runs at 1:1.6, the "
                            "ratio of the gm tables: the low end then reads 22.0 to 37.8 MHz against "
                            "32.4 to 37.0 MHz at VDD/2 (bench ac at 0.15 V, loaded schematic, four "
                            "corners), 1.48 apart at ff, 85 C"),
-    "steer_ratio_n": (0.8, "the mirror that hands the P tail to the N tail runs at 1:1.4: near "
-                           "VDD at ff Mp is in triode (Vdsat 0.35 V at Vsd 0.15 V, bench headroom) "
-                           "and the crossing falls to 13.2 MHz, while more N current lowers the "
-                           "margin at ss, -40 C with low R and C (bench ac at 1.55 V, loaded "
-                           "schematic, ff MHz and ss deg: 1:1.6 gave 18.1 and 58.9, 1:2.0 24.1 and 56.1, "
-                           "1:1.0 16.5 and 62.3)"),
+    "steer_ratio_n": (0.8, "the mirror that hands the P tail to the N tail runs at 1:0.8, below "
+                           "the tables' 1:1: at ss, -40 C the N pair alone is the stronger, and "
+                           "1:1.4 left 56.4 deg at 1.4 V with low R and C (bench cmr, loaded "
+                           "schematic), 1:1.0 59.9 deg, 1:0.8 61.1 deg. Near VDD at tt and ff Mp "
+                           "leaves saturation (Vdsat 0.35 V at Vsd 0.15 V at ff) and the crossing "
+                           "falls whatever the ratio (14.5 to 14.7 MHz at tt for 1:0.8 to 1:1.0)"),
     "long_mirrors": (True, "the summing sources and the bottom mirror are long devices, because "
                            "their gm is several times the pair's and their mismatch dominates "
                            "the offset"),
@@ -125,12 +124,12 @@ HANDOVERS = [
 ]
 
 # loop-gain probe (bench ac) at OUT = 0.15 V, VDD/2 and VDD - 0.15 V on the loaded schematic,
-# ratios 1.6 and 1.4: unity-gain frequency in MHz and phase margin in deg
+# ratios 1.6 and 0.8, bench cmr: unity-gain frequency in MHz and phase margin in deg
 LOOP = {
-    "tt": ((31.4, 87.2), (33.3, 77.0), (23.8, 67.7)),
-    "ss_1v70_m40": ((36.3, 92.1), (35.5, 82.0), (32.1, 75.4)),
-    "ff_1v95_85": ((22.0, 83.8), (32.4, 70.3), (13.2, 69.7)),
-    "ss_1v70_m40_lowrc": ((37.8, 76.6), (37.0, 65.9), (34.3, 60.2)),
+    "tt": ((32.0, 87.0), (33.2, 77.0), (14.5, 68.4)),
+    "ss_1v70_m40": ((36.4, 92.0), (34.7, 82.4), (23.5, 76.8)),
+    "ff_1v95_85": ((22.7, 83.6), (32.3, 70.4), (16.9, 65.8)),
+    "ss_1v70_m40_lowrc": ((37.9, 76.4), (36.5, 66.3), (26.5, 63.0)),
 }
 
 # Tail-node edges of the end steps on the loaded schematic: steepest rate of tp in the low-end

@@ -16,10 +16,11 @@ def case(name):
 # cmr log
 
 def test_cmr_points():
-    vcm, gain = plots.read_cmr(case("cmr_good.log"))
+    vcm, gain, ugf = plots.read_cmr(case("cmr_good.log"))
     assert vcm.tolist() == [0.15, 0.35, 0.47, 0.55, 0.95, 1.35, 1.51, 1.59, 1.65]
     assert gain.tolist() == [73.4565, 82.2374, 86.0993, 88.8564, 91.0106, 89.0658, 82.1348,
                              74.8589, 68.0528]
+    assert ugf[0] == 12.8635 and ugf.size == vcm.size
 
 
 @pytest.mark.parametrize("name, message", [("cmr_garbled.log", "garbled point line"),

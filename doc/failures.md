@@ -191,41 +191,65 @@ zero lifts the phase margin to 93.5 deg, and the two-pole fit (PM = 90 deg - ata
 no second pole to give. The end levels only feed model_gbw, so they now take the GBW from the
 -20 dB/decade asymptote alone, and the two-pole fit stays at the step's three levels.
 
-## Slew rates apart at the low end with the current switches
+## Slew rates apart at the ends with the current switches
 
-With the switches in (ratios 1.6 and 1.4, summing sources at 2 times both tails), the low-end
-step on the loaded schematic rises at 17.4 V/us and falls at 24.6 V/us at ss_1v70_m40 (29 %,
-bench ends), 28 % at tt and 32 % at ss_1v70_m40_lowrc. Device currents at the middle of each
-edge, printed from a transient of the end step (a working script, not kept), show two causes at
-ss_1v70_m40. In the rising edge the P tail node follows OUT up and takes C dV/dt of the tail
-current, so the conducting device MP2 carries 45.5 uA of the 54.8 uA that the tail and its
-mirror supply. In the falling edge tp follows INP down and discharges through MP1, which
-carries 60.2 uA. Also, INP at the top of the low-end step (0.65 V) reaches the N handover, so
-the N switch gives the P mirror 19.3 uA instead of 22.3 uA. A ratio scales both edges alike and
-does not help. Not fixed: the row needs a smaller P tail node (its well rides on it) or a
-later N handover, and neither was tried.
+With the switches in, the low-end step on the loaded schematic still rises at 20.0 V/us and
+falls at 29.0 V/us at tt (31 %, bench ends, ratios 1.6 and 0.8), 30 % at ss_1v70_m40, 33 % at
+ss_1v70_m40_lowrc and 25 % at ff_1v95_85. The high end is within 12 % at every corner. Device
+currents at the middle of each edge (a transient of the end step at ss_1v70_m40, printed by a
+working script that is not kept) show the cause. The P tail node tp carries 224 fF of wiring,
+most of it the P pair's well, which rides on tp, and about as much again in junctions. In the
+falling edge tp follows INP down within a few nanoseconds and dumps about C x 0.5 V = 0.25 pC
+through MP1 into p1, on top of the tail. That is over a third of the 0.66 pC that the two
+Miller capacitors take over the 20 to 80 % window, so the falling edge looks fast. In the rising
+edge tp follows OUT up and takes its C dV/dt from the tail instead (MP2 carries 45.5 of the
+54.8 uA). At mid-supply the N tail node does the opposite, and the two largely cancel.
+
+Attempts, each on the loaded schematic with bench ends at tt, ss_1v70_m40_lowrc and ff_1v95_85:
+
+1. N mirror ratio from 1:1.4 to 1:0.8: 28.1, 32.1 and 19.3 %. A ratio scales both edges alike.
+2. Both switch mirrors at L = 0.5 um, the P mirror at half its fingers, so that XMOP loads tp
+   less: 31.2, 33.3 and 24.7 %.
+3. Summing sources at 3 times both tails instead of 2, so that no cascode is cut off while
+   slewing: 28.6, 29.7 and 23.5 %, for 100 uA more supply.
+
+None reaches 10 %. The largest part of the charge on tp, the pair's well, would go only with a
+P pair whose well sits on VDD. That was not tried, because the body effect would move the P
+handover down into the N one at ss, -40 C, where 88 mV now separates them. The design keeps attempt 2, and the row stays in
+signoff/pending with the figure of the extracted core.
 
 ## Output-side bottom cascode off with the tail node loaded
 
-With the estimated 220 fF on the P tail node, the cascodes bench gives 0.09 uA at tt and below
-0.01 uA at ss_1v70_m40 (loaded schematic, row slew_cascodes 5 uA), in the mid-supply and the
-low-end steps. In the low-end falling step tp falls at up to 0.40 V/ns and MP1 carries up to
-212 uA above its tail (ss_1v70_m40), so the node holds about 0.53 pF. Summing sources of tail
-plus C dV/dt plus 5 uA would need 282 uA each, which takes the supply past 800 uA, and 3 times
-both tails lowered the high-end phase margin by 2 deg. Not fixed.
+The loaded schematic of the drawn core left the P tail node's 161 fF out, since it was inside a
+block, and there the bottom cascodes kept 10.6 uA at ss_1v70_m40 (row slew_cascodes, 5 uA).
+With that load added, the same bench on the same core gives 0.13 uA in the mid-supply step at
+ss_1v70_m40 (`signoff sim signoff/poprail_schematic.toml cascodes`, commit 8c2af86 with one
+capacitor added), so the row was met only because the load was missing. The switched stage
+loads tp with 224 fF of wiring, and the cascodes bench now gives 0.12 uA at tt, below 0.1 uA
+at both ss corners and 1.06 uA at ff_1v95_85. In the low-end falling step tp falls at up to
+0.40 V/ns and MP1 carries up to 212 uA above its tail (ss_1v70_m40), so the node holds about
+0.53 pF. Summing sources of tail plus C dV/dt plus 5 uA would need 282 uA each, which takes
+the supply past 800 uA. Sources at 1.2, 1.5 and 2 times both tails were tried on the first
+cut, and 3 times both tails on the switched stage keeps 6.7 uA at tt and 21.9 uA at ff but
+0.69 uA at ss_1v70_m40_lowrc, for 100 uA more supply and 59.8 deg of margin at the high end
+(bench cmr). The design keeps 2 times both tails, and the row stays in signoff/pending.
 
 ## Ratio of the crossings against the high-end phase margin
 
-On the loaded schematic no N mirror ratio meets both the 1.5 ratio and 60 deg. At ff_1v95_85
+No N mirror ratio meets both the 1.5 ratio and 60 deg on the loaded schematic. At ff_1v95_85
 with OUT at VDD - 0.15 V, Mp has Vdsat 0.35 V at Vsd 0.15 V and gds 1328 uS against gm 1180 uS
-(bench headroom), so the output stage gives a gain near 3 and the crossing is 13.2 MHz against
-32.4 MHz at VDD/2. Mp cannot be made sparser, because step 4 holds its Vsg at ff above what the
-top branch needs. At ss_1v70_m40_lowrc the N pair alone, at 2.4 tails, crosses at 42 MHz from
-1.1 to 1.5 V with 56.4 deg (bench cmr, ratio 1.4). Attempts, each with bench ac on the loaded
-schematic (ff at 1.8 V, ss_1v70_m40_lowrc at 1.55 V):
+(bench headroom), so the output stage gives a gain near 3 and the crossing falls to 13 to 17
+MHz against 32.3 MHz at VDD/2. At tt it falls from 33 MHz at 1.15 V to 14.5 MHz at 1.65 V, with
+the loop gain from 90.9 to 71.3 dB. Mp cannot be made sparser, because step 4 holds its Vsg at
+ff above what the top branch needs. At ss_1v70_m40_lowrc the N pair alone at 2.4 tails crosses
+at 42 MHz from 1.1 to 1.5 V with 56.4 deg (bench cmr, ratio 1.4). Attempts, each with bench ac
+or cmr on the loaded schematic:
 
-1. Ratio 1.8: 22.1 MHz at ff (ratio 1.48 there), 57.5 deg at ss_1v70_m40_lowrc.
+1. Ratio 1.8: 22.1 MHz at ff at 1.8 V (ratio 1.48 there), 57.5 deg at ss_1v70_m40_lowrc.
 2. Ratio 1.8 with the summing sources at 3 times both tails: 20.7 MHz, 55.5 deg.
 3. Ratio 1.0: 16.5 MHz at ff, 62.3 deg at 1.55 V but 59.9 deg at 1.35 V, and 14.7 MHz at tt.
+4. Ratio 0.8 (kept): cmr.ugf_ratio 2.38 at tt, 1.59 at ss_1v70_m40, 1.46 at
+   ss_1v70_m40_lowrc and 2.00 at ff_1v95_85, least phase margin 61.1 deg.
 
-The design keeps 1.4. The rows cmr_ugf_ratio and cmr_pm stay unmet on the loaded schematic.
+The high end is held by the output stage, not by the input stage's gm. The row cmr_ugf_ratio
+stays in signoff/pending with the figures of the extracted core.
