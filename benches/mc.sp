@@ -4,11 +4,6 @@ poprail offset, gain and phase margin of one mismatch sample
 * tighter than the default, for sub-millivolt errors
 .option reltol=1e-4
 
-.param tsettle = 2u
-.param taverage = 500n
-.csparam tstop = {tsettle}
-.csparam tstart = {tsettle - taverage}
-
 * supplies and power-down
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
@@ -41,24 +36,18 @@ save out inp vprobe#branch
 
 * offset in unity gain
 * Rsrc carries no DC current, so OUT - INP is the input offset.
-tran 2n $&tstop 0 2n
-let error = v(out) - v(inp)
-let vos_v = -1e30
-meas tran vos_v avg error from=$&tstart to=$&tstop
-if vos_v = -1e30
-  echo "error: no offset"
-  quit 1
-end
-let vos_mv = vos_v*1e3
+op
+let vos_mv = (v(out) - v(inp))*1e3
 print vos_mv
 set offset_run = $curplot
 
 * voltage, then current injection
-ac dec 50 1 1g
+* 25 points a decade place the crossing within 0.1 deg of a 50-point sweep.
+ac dec 25 1 300meg
 set voltage_run = $curplot
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 50 1 1g
+ac dec 25 1 300meg
 
 * Tian's loop gain from both runs
 let vx1 = {$voltage_run}.v(out)

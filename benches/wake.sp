@@ -15,8 +15,6 @@ poprail wake-up from power-down
 .param margin = 0.15
 .csparam hold_low = {margin}
 .csparam hold_high = {vdd - margin}
-.csparam tholdstart = {twake - 2*twindow}
-.csparam tholdend = {twake - twindow}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -71,27 +69,16 @@ let idd_pd_ua = idd_pd_a*1e6
 print idd_pd_ua
 
 * current that OUT sources into the bench with PD high and OUT held near each rail
+* PD is static, so an operating point with the source at its start value will do.
 alter rhold = 1
 alter vhold dc = $&hold_low
-tran 1n $&tpdend 0 1n
-let iout_pd_low_a = -1e30
-meas tran iout_pd_low_a avg i(vsense) from=$&tholdstart to=$&tholdend
-if iout_pd_low_a = -1e30
-  echo "error: no output current in power-down with OUT low"
-  quit 1
-end
-let iout_pd_low_ua = iout_pd_low_a*1e6
+op
+let iout_pd_low_ua = i(vsense)*1e6
 print iout_pd_low_ua
 
 alter vhold dc = $&hold_high
-tran 1n $&tpdend 0 1n
-let iout_pd_high_a = -1e30
-meas tran iout_pd_high_a avg i(vsense) from=$&tholdstart to=$&tholdend
-if iout_pd_high_a = -1e30
-  echo "error: no output current in power-down with OUT high"
-  quit 1
-end
-let iout_pd_high_ua = iout_pd_high_a*1e6
+op
+let iout_pd_high_ua = i(vsense)*1e6
 print iout_pd_high_ua
 .endc
 .end

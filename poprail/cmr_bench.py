@@ -24,7 +24,7 @@ FINE_POINTS_MAX = 64
 LOOP_NODESETS = ".nodeset v(out)={vdd/2} v(inn)={vdd/2} v(inp)={vdd/2}"
 
 SWEEPS = {
-    "thinned": [("dc", "lin 1 1 1"), ("band", "dec 50 1e6 1e9")],
+    "thinned": [("dc", "lin 1 1 1"), ("band", "dec 25 3e6 3e8")],
     "dense": [("full", "dec 50 1 1e9")],
 }
 

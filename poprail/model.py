@@ -8,6 +8,7 @@ import numpy as np
 from .measure import gbw_asymptote, loop_figures, settling_time
 
 BOLTZMANN = 1.380649e-23
+PM_ONE_POLE = 89.0
 
 
 @dataclass
@@ -23,9 +24,11 @@ class Loop:
         unity-gain frequency: PM = 90 deg - atan(f_u/p2)."""
         gain_db, ugf_hz, pm_deg = loop_figures(freq, loop)
         gbw_hz = gbw_asymptote(freq, loop, ugf_hz)
-        if not 0 < pm_deg < 90:
+        if pm_deg <= 0:
             raise ValueError(f"a phase margin of {pm_deg:.4g} deg gives no second pole")
-        return cls(gain_db, gbw_hz, ugf_hz * math.tan(math.radians(pm_deg)))
+        # Where the Rz zero outweighs the second pole at the crossing, the loop is taken as
+        # one pole, with p2 far above the crossing.
+        return cls(gain_db, gbw_hz, ugf_hz * math.tan(math.radians(min(pm_deg, PM_ONE_POLE))))
 
     @property
     def a0(self):

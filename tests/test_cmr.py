@@ -137,7 +137,7 @@ def test_sweep_deck_runs():
     thinned = cmr_bench.sweep_deck("h.spice", "n.spice", "fine", [0.21, 0.22], "thinned",
                                    "start.inc")
     assert ".include start.inc" in thinned
-    assert thinned.count("ac lin 1 1 1") == 4 and thinned.count("ac dec 50 1e6 1e9") == 4
+    assert thinned.count("ac lin 1 1 1") == 4 and thinned.count("ac dec 25 3e6 3e8") == 4
     assert "alter @vsrc[dc] = 0.22" in thinned and "write fine_1_band.raw loop" in thinned
     assert thinned.rstrip().endswith(".end") and "echo cmr: fine done" in thinned
     dense = cmr_bench.sweep_deck("h.spice", "n.spice", "coarse", [0.15], "dense")

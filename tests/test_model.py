@@ -238,3 +238,12 @@ def test_gbw_figures_need_both_ends():
     gbw = {name: 30e6 for name in ("mid", "rise", "fall", "low")}
     with pytest.raises(KeyError):
         model_bench.gbw_figures(gbw)
+
+
+def test_margin_above_90_deg_is_one_pole():
+    freq = np.logspace(0, 9, 901)
+    s = 2j * np.pi * freq
+    gbw, zero, pole = 2 * np.pi * 30e6, 2 * np.pi * 40e6, 2 * np.pi * 200e6
+    loop = gbw / s * (1 + s / zero) / (1 + s / pole)
+    fitted = model.Loop.from_probe(freq, loop)
+    assert fitted.p2_hz > 50 * fitted.gbw_hz

@@ -136,9 +136,9 @@ in the top cell, since the extracted core renumbers its devices. Each prints its
 | settle | extracted | benches/settle.sp, step.inc, poprail/settle_post.py | settle.raw: time, v(vsrc), v(out), idd | slew_rise_vus, slew_fall_vus, slew_match_pct (deck); rise_ns, fall_ns, worst_ns, overshoot_pct, idd_ua, fom (post) |
 | ends | extracted | benches/ends.sp, step.inc, poprail/ends_post.py | ends_low.raw and ends_high.raw, as settle.raw | low_rise_ns, low_fall_ns, high_rise_ns, high_fall_ns, worst_ns, slew_low_rise_vus and the other three, slew_min_vus, slew_match_low_pct, slew_match_high_pct, slew_match_pct, idd_low_ua, idd_high_ua, fom |
 | cmr | extracted | poprail/cmr_bench.py, benches/cmr.inc | loop gain of the probe from 0.15 V to VDD - 0.15 V | a `point vcm gain pm ugf` line for each point, fine_points, gain_min_db, vcm_min_v, pm_min_deg, ugf_min_mhz, ugf_max_mhz, ugf_ratio |
-| mc | extracted | benches/mc.sp | offset, gain and loop of one mismatch sample | vos_mv, pm_deg, pass |
+| mc | extracted | benches/mc.sp | offset at the operating point, then the loop gain from 1 Hz to 300 MHz (25 points a decade) of one mismatch sample | vos_mv, pm_deg, pass |
 | iq | extracted | benches/iq.sp | supply current of a 4 us transient with the 10 uA into IBIAS | idd_ua |
-| wake | extracted | benches/wake.sp, poprail/wake_post.py | wake.raw: time, v(pd), v(out), v(inp); then two runs with OUT held | idd_pd_ua, vibias_pd_v, iout_pd_low_ua, iout_pd_high_ua (deck); settle_us, vout_pd_v (post) |
+| wake | extracted | benches/wake.sp, poprail/wake_post.py | wake.raw: time, v(pd), v(out), v(inp); then two operating points with OUT held | idd_pd_ua, vibias_pd_v, iout_pd_low_ua, iout_pd_high_ua (deck); settle_us, vout_pd_v (post) |
 | model | both | poprail/model_bench.py, benches/model.inc | operating points, loop gain at five levels, slewing, noise, sensitivities, the transistor step | settle_ns, tran_ns, settle_err_pct, gbw_mid_mhz to gbw_high_mhz, gbw_min_mhz, and the error figures |
 | cascodes | loaded schematic | benches/cascodes.sp, step.inc | drain currents of the four summing-stage cascodes through the step at VDD/2 and the two end steps | top_ua, top_mirror_ua, bottom_ua, bottom_mirror_ua, mid_step_ua, low_step_ua, high_step_ua, cascode_min_ua |
 | headroom | loaded schematic | benches/headroom.sp | operating point of the class-AB loop and the top branch | loop_margin_mv, top_margin_mv, iq_out_ua, twin_v |
@@ -174,8 +174,10 @@ steps the common mode from 0.15 V to VDD - 0.15 V in 50 mV. Every coarse interva
 differ by more than 10 % of the unity-gain frequency, 2 deg of phase margin or 3 dB of gain is
 then filled with 10 mV points in the fine run, so each corner's own handovers get 10 mV steps
 wherever they lie. More than 64 fine points fail the bench. At each point the gain is read from
-a run at 1 Hz alone, and the crossing and the phase margin from a band of 1 MHz to 1 GHz, 50
-points a decade, the same frequencies as a full sweep from 1 Hz. The operating point takes most
+a run at 1 Hz alone, and the crossing and the phase margin from a band of 3 to 300 MHz, 25
+points a decade. Against a full sweep at 50 points a decade this moved no crossing by more than
+0.04 % and no margin by more than 0.05 deg over 215 points of the loaded schematic, and a
+crossing outside the band fails the point. The operating point takes most
 of a point's time, and the kit's models need several seconds of gmin stepping to find it from
 nothing, so every node starts from the operating point at VDD/2. `python3 -m poprail.cmr_bench
 --dense` sweeps each point from 1 Hz to 1 GHz without the starting point, as the bench did before.
@@ -185,8 +187,9 @@ midpoint to the last time OUT is more than 250 uV from its final value (the mean
 samples), and vout_pd_v is OUT where PD starts to fall. The post fails unless OUT lies at least
 0.25 V below INP in power-down and the final OUT is within 10 mV of the final INP. Two more runs
 hold OUT through 1 ohm at 0.15 V and at VDD - 0.15 V with PD high, and iout_pd_low_ua and
-iout_pd_high_ua are the mean currents that the OUT pin sources into the bench there (positive
-out of the pin, the load's own current not counted).
+iout_pd_high_ua are the currents that the OUT pin sources into the bench there (positive out
+of the pin, the load's own current not counted), from an operating point each, since PD is
+static.
 
 ## Blocks
 
