@@ -4,13 +4,16 @@ Design review
 The plan was reviewed before design by working concrete failing cases through it (findings DR1
 to DR8), and a second reading of the plan gave case R2.1. The first cut was then reviewed
 against the corners and the drawing (R3.1 to R3.4), and the plan of the drawn core against the
-first cut's sizes (R4.1 to R4.5). Each finding is covered by a bench or a run. Figures of DR1
-to R2.1 are schematic figures, from ``signoff run signoff/poprail_schematic.toml`` on this
-commit (the top loaded with the extracted wiring) and from ``signoff run signoff/poprail.toml``
-on commit 00ee056, before the core had its layout (no wire loads), unless the row says
-otherwise; the rows of R3 and R4 name their runs. Extracted figures come from
-``signoff run signoff/poprail.toml`` and ``signoff run signoff/poprail_core.toml``, whose
-core is drawn by layout/poprail.tcl.
+first cut's sizes (R4.1 to R4.5). The drawn core was reviewed next (R5, R6), and the plan of
+its gm-equalized input stage before that stage was designed (S1 to S7). Each finding is covered
+by a bench or a run. Figures of DR1 to R2.1 are schematic figures, from
+``signoff run signoff/poprail_schematic.toml`` on commit 95e84aa (the top loaded with the
+extracted wiring) and from ``signoff run signoff/poprail.toml`` on commit 00ee056, before the
+core had its layout (no wire loads), unless the row says otherwise; the rows of R3 to R5 name
+their runs. Commit 95e84aa had the input stage without its switches, so its figures are those
+of the core before the gm-equalized stage. The rows of R6 and S1 to S7 give figures of the
+current core. Extracted figures come from ``signoff run signoff/poprail.toml`` and
+``signoff run signoff/poprail_core.toml``, whose core is drawn by layout/poprail.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +247,132 @@ line or an input exceeds 0.15 fF, and the largest coupling of a fast net to a bi
 1.08 fF (gn to vabp); without the channel's capacitance the phase margin at
 ss_1v70_m40_lowrc rises by only 0.73 deg; with wire resistance the supply drops are 6.0 mV on
 VSS and 2.9 mV on VDD at ss, and the systematic offset moves from 6.1 to 9.7 uV.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed against a clean-clone CI run. Its netlists, layout script, benches,
+model and datasheet were read, and eight simulations of the extracted core were run: steps at the ends
+of the output range, the loop-gain probe at a common mode of 0.15 V, a 0.15 to 1.65 V step,
+power-up with every node at zero and IBIAS arriving late. Each fault below names the run that
+now covers it. Extracted figures are from ``signoff run signoff/poprail.toml`` on commit
+0c1947f, loaded-schematic figures from ``signoff run signoff/poprail_schematic.toml`` on the
+same commit, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its figure
+   * - R6.1
+     - Near either rail one input pair carries the loop. The low-end step (0.15 to 0.65 V and
+       back) slewed at 13.0 and 8.1 V/us at ss_1v70_m40, 38 % apart, and fell in 124.6 ns.
+       The slew floor (10 V/us) and the slew match were missed where no bench looked.
+     - serious
+     - The input stage is gm-equalized (spice/pr_input.spice): a current switch on each tail
+       node hands that tail through a mirror to the other pair (doc/datasheet.md, "Input
+       stage"). Before the change the ends bench gave 8.1 V/us and 35 to 39 % at every corner
+       (doc/failures.md, "Slow and lopsided steps at the ends of the range").
+     - Bench ends at every corner, rows ends_settle (150 ns), ends_slew (10 V/us) and
+       ends_slew_match (10 %): worst edge 66.1 to 86.5 ns (100 ns stretch row met), least slew 14.5 V/us at ss_1v70_m40, rising and falling 22.3 to 31.8 % apart at the low end, listed in signoff/pending (S3). On the core before the change the same bench gave 88.4 to 124.6 ns, 8.1 V/us and 35.5 to 39.3 %.
+   * - R6.2
+     - The rows standing for the settling budget sampled only within 0.25 V of VDD/2, so the
+       16 MHz floor could not fail where it is tightest.
+     - minor
+     - The model bench reads the loop at 0.4 V and VDD - 0.4 V too, and model_gbw holds all
+       five levels. Where the Rz zero lifts the margin above 90 deg the model takes the loop as
+       one pole (doc/failures.md, "Model bench stopped at the ends").
+     - Row model_gbw at every corner: least 25.7 MHz (ss_1v70_m40, at VDD - 0.4 V), and 27.3 to 34.2 MHz at 0.4 V.
+   * - R6.3
+     - In power-down at ff_1v95_85 the lvt output PMOS leaks into the load and holds OUT at
+       0.37 V, while the datasheet called OUT high impedance.
+     - minor
+     - None in the circuit. The datasheet gives the current of OUT in power-down at every
+       corner with OUT held at 0.15 V and at VDD - 0.15 V.
+     - Rows iout_pd_low and iout_pd_high (bench wake, recorded): 0.026 and 0.007 uA at tt with OUT at 0.15 V and at VDD - 0.15 V, below 0.0001 uA at both ss corners, 4.02 and 1.19 uA at ff_1v95_85.
+
+Review of the gm-equalized stage
+--------------------------------
+
+Before the stage was designed, its plan was reviewed against the drawn core: the gm tables were
+worked, and a complete handover was emulated on the loaded schematic (the tails scaled, without
+the switches). Figures are from the runs named in the section above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its figure
+   * - S1
+     - With the mirror ratios of the gm tables the unity-gain frequency is 1.39 times apart
+       over the range at ss_1v70_m40 and at ff_1v95_85, not the 1.05 that the tables predict:
+       the Rz zero lifts the low-end crossing at ss, and the output stage loses gain near the
+       rails at ff.
+     - blocking
+     - The two ratios are set from loop-gain runs at both ends at every corner (1:1.6 on the P
+       side, 1:0.8 on the N side, sizing/size.py). The output stage bounds the high end: at
+       ff_1v95_85 with OUT at VDD - 0.15 V Mp has Vdsat 0.35 V at Vsd 0.15 V, and the loop
+       gain there is 65 to 67 dB against 84.5 dB at VDD/2. No ratio then meets 1.5 at tt and
+       ff and 60 deg at ss_1v70_m40_lowrc together (doc/failures.md, "Ratio of the crossings
+       against the high-end phase margin"), so the row is listed in signoff/pending.
+     - Bench cmr at every corner, row cmr_ugf_ratio (1.5): 1.43 at ss_1v70_m40_lowrc, 1.55 at ss_1v70_m40, 1.96 at ff_1v95_85 and 2.18 at tt (15.3 against 33.3 MHz), listed in signoff/pending. On the core before the change the bench gave 2.67 at ss_1v70_m40 (commit 8c2af86).
+   * - S2
+     - Summing sources at 1.2 times the one-side tail let the output-side bottom cascode fall
+       to zero in the falling step, because the P tail node discharges through the pair.
+     - serious
+     - Not met. Tail plus C dV/dt plus 5 uA asks 282 uA a source, which takes the supply past
+       800 uA. The loaded schematic now carries the P tail node's 224 fF, and with it the
+       drawn core before the change already fell to 0.13 uA (doc/failures.md, "Output-side
+       bottom cascode off with the tail node loaded"). The sources stay at 2 times both tails
+       and the row is listed in signoff/pending.
+     - Bench cascodes on the mid-supply and both end steps at every corner, row
+       slew_cascodes (5 uA): on the loaded schematic below 0.0001 uA at both ss corners, 0.12 uA at tt and 1.2 uA at ff_1v95_85, listed in signoff/pending.
+   * - S3
+     - Equalization scales both edges of an end step alike, so the slew asymmetry at the ends
+       stays (24 % at the high end at ss in the emulation).
+     - serious
+     - The cause is the charge of the P tail node, which the falling edge dumps through MP1
+       into the folding node while the rising edge must supply it from the tail
+       (doc/failures.md, "Slew rates apart at the ends with the current switches"). Three
+       attempts missed 10 %, and the row is listed in signoff/pending.
+     - Bench ends at every corner, row ends_slew_match (10 %): 22.3 to 31.8 % at the low end and 0.1 to 12.6 % at the high end, listed in signoff/pending.
+   * - S4
+     - With the GBW flat the least phase margin moves to the high end, 62.6 deg at
+       ss_1v70_m40_lowrc in the emulation.
+     - serious
+     - The N ratio is held at 1:0.8 by this margin, and the output current is kept.
+     - Bench cmr at every corner, row cmr_pm (60 deg): least 64.9 deg at ss_1v70_m40_lowrc, 67.5 deg at ff_1v95_85, 72.6 deg at tt and 79.2 deg at ss_1v70_m40.
+   * - S5
+     - The end steps, two more model levels and the added fingers take CI for the 1.8 V core
+       to 24 to 27 minutes.
+     - minor
+     - The mismatch rows at tt and ff_1v95_85 moved to ``make corners``. The mismatch bench
+       takes its offset from one operating point and its loop from 25 points a decade, the
+       common-mode band runs from 3 to 300 MHz at 25 points a decade, and the power-down
+       output currents are operating points.
+     - .ci/run on a clean clone: @CI@
+   * - S6
+     - At ff the P handover sits near 1.55 to 1.71 V, outside a fixed 10 mV window.
+     - minor
+     - The cmr bench fills every 50 mV interval whose ends differ by 10 % of the crossing,
+       2 deg or 3 dB with 10 mV points, so each corner's handovers get their own window.
+     - Bench cmr: 16 to 20 fine points a corner, within the bench's 64, and every point echoed with its gain, margin and crossing.
+   * - S7
+     - Two handovers need about 0.26 to 0.30 V of overlap at -40 C, and at ss VDD/2 would sit
+       inside the lower handover.
+     - minor
+     - The switch levels come from replicas of the tail nodes (XMRN and XMRP), so they follow
+       the corner. Where VDD/2 sits against the handovers is printed by sizing/size.py.
+     - DC sweep of the follower's input on the loaded schematic (sizing/size.py, step
+       equalize): at ss_1v70_m40 the N tail is 90/50/10 % in its switch at 0.630/0.715/0.804 V
+       and the P tail 10/50/90 % at 0.892/1.013/1.123 V, so VDD/2 = 0.850 V sits 46 mV above
+       the one and 42 mV below the other, with 3.0 and 4.7 % of the tails switched. At tt
+       VDD/2 sits 112 and 273 mV clear, at ff_1v95_85 195 and 507 mV.

@@ -23,8 +23,10 @@ FINE_POINTS_MAX = 64
 # the loop nodes alone, and every node of each sweep starts from it.
 LOOP_NODESETS = ".nodeset v(out)={vdd/2} v(inn)={vdd/2} v(inp)={vdd/2}"
 
+# Each sweep costs an operating point, and its frequencies cost little beside it, so one sweep
+# reads both the gain at 1 Hz and the crossing.
 SWEEPS = {
-    "thinned": [("dc", "lin 1 1 1"), ("band", "dec 25 3e6 3e8")],
+    "thinned": [("full", "dec 25 1 3e8")],
     "dense": [("full", "dec 50 1 1e9")],
 }
 
@@ -90,27 +92,21 @@ def sweep_deck(header, netlist, name, levels, mode, start=None):
     return "\n".join(lines)
 
 
-def point_figures(folder, name, k, mode):
+def point_figures(folder, name, k):
     """(gain_db, pm_deg, ugf_hz) of one point from its raw files."""
     def loop(part):
         plot = read_plot(os.path.join(folder, f"{name}_{k}_{part}.raw"))
         return np.real(vector(plot, "frequency")), vector(plot, "loop")
 
-    if mode == "dense":
-        gain, ugf, pm = loop_figures(*loop("full"))
-        return gain, pm, ugf
-    freq, dc = loop("dc")
-    if freq.size != 1 or not np.isfinite(dc[0]) or dc[0] == 0:
-        raise BenchError(f"point {k} of {name}: no loop gain at 1 Hz")
-    _, ugf, pm = loop_figures(*loop("band"))
-    return 20 * math.log10(abs(dc[0])), pm, ugf
+    gain, ugf, pm = loop_figures(*loop("full"))
+    return gain, pm, ugf
 
 
 def run_sweep(header, netlist, folder, name, levels, mode, start):
     if not levels:
         return {}
     _ngspice(sweep_deck(header, netlist, name, levels, mode, start), folder, name, tag="cmr")
-    return {vcm: point_figures(folder, name, k, mode) for k, vcm in enumerate(levels)}
+    return {vcm: point_figures(folder, name, k) for k, vcm in enumerate(levels)}
 
 
 def summary(points):

@@ -289,7 +289,7 @@ def plot_cmr(sweeps, path):
         ugf_axis.plot(vcm, ugf, label=corner)
     gain_axis.axhline(GAIN_FLOOR_DB, color="k", lw=0.8, ls="--", label=f"{GAIN_FLOOR_DB} dB")
     gain_axis.set_ylabel("open-loop DC gain (dB)")
-    gain_axis.set_title(f"Gain and unity-gain frequency over common mode, {SOURCE}")
+    gain_axis.set_title("Gain and unity-gain frequency over common mode")
     gain_axis.legend(fontsize=8)
     ugf_axis.set_xlabel("common mode (V)")
     ugf_axis.set_ylabel("unity-gain frequency (MHz)")

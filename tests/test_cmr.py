@@ -111,7 +111,7 @@ def test_summary_picks_each_extreme(order):
 @pytest.mark.parametrize("mode", ["thinned", "dense"])
 def test_point_figures_of_a_two_pole_loop(tmp_path, mode):
     write_point(tmp_path, "coarse", 3, mode, 1e4, 20e6, 60e6)
-    gain, pm, ugf = cmr_bench.point_figures(str(tmp_path), "coarse", 3, mode)
+    gain, pm, ugf = cmr_bench.point_figures(str(tmp_path), "coarse", 3)
     want_ugf, want_pm = exact_ugf_pm(20e6, 60e6)
     assert gain == pytest.approx(80, abs=0.01)
     assert ugf == pytest.approx(want_ugf, rel=2e-3)
@@ -120,25 +120,20 @@ def test_point_figures_of_a_two_pole_loop(tmp_path, mode):
 
 def test_point_figures_missing_or_garbled(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
-        cmr_bench.point_figures(str(tmp_path), "coarse", 0, "thinned")
-    write_point(tmp_path, "coarse", 0, "thinned", 1e4, 20e6, 60e6)
-    freq = np.array([1.0, 2.0])
-    write_complex(tmp_path / "coarse_0_dc.raw", freq, two_pole(freq, 1e4, 20e6, 60e6))
-    with pytest.raises(BenchError, match="1 Hz"):
-        cmr_bench.point_figures(str(tmp_path), "coarse", 0, "thinned")
-    raw = tmp_path / "coarse_0_band.raw"
+        cmr_bench.point_figures(str(tmp_path), "coarse", 0)
+    raw = tmp_path / "coarse_0_full.raw"
     write_point(tmp_path, "coarse", 0, "thinned", 1e4, 20e6, 60e6)
     raw.write_bytes(raw.read_bytes()[:-64])
     with pytest.raises(ValueError, match="truncated"):
-        cmr_bench.point_figures(str(tmp_path), "coarse", 0, "thinned")
+        cmr_bench.point_figures(str(tmp_path), "coarse", 0)
 
 
 def test_sweep_deck_runs():
     thinned = cmr_bench.sweep_deck("h.spice", "n.spice", "fine", [0.21, 0.22], "thinned",
                                    "start.inc")
     assert ".include start.inc" in thinned
-    assert thinned.count("ac lin 1 1 1") == 4 and thinned.count("ac dec 25 3e6 3e8") == 4
-    assert "alter @vsrc[dc] = 0.22" in thinned and "write fine_1_band.raw loop" in thinned
+    assert thinned.count("ac dec 25 1 3e8") == 4
+    assert "alter @vsrc[dc] = 0.22" in thinned and "write fine_1_full.raw loop" in thinned
     assert thinned.rstrip().endswith(".end") and "echo cmr: fine done" in thinned
     dense = cmr_bench.sweep_deck("h.spice", "n.spice", "coarse", [0.15], "dense")
     assert "start.inc" not in dense and dense.count("ac dec 50 1 1e9") == 2

@@ -2,7 +2,8 @@
 
 poprail is a rail-to-rail class-AB unity-gain buffer for on-chip signals and references on
 SKY130 (sky130A). It settles a 0.5 V step to 0.05 % within 150 ns into 5 pF in parallel with
-100 kohm, from 1.7 to 1.95 V and -40 to 85 C. Complementary low-threshold input pairs feed a
+100 kohm, from 1.7 to 1.95 V and -40 to 85 C. Complementary low-threshold input pairs, whose
+tails are handed from one pair to the other by current switches near either rail, feed a
 folded-cascode summing stage, whose two outputs drive a push-pull output pair through a
 floating class-AB control. Each output gate has its own Miller capacitor (cap_mim_m3_1) with a
 nulling resistor (res_high_po). INN is a pin, so the loop is closed at the load.
@@ -27,53 +28,62 @@ INN --+    (N and P pairs) --p1,p2-->  |  ^        ^  (Mp, Mn,    |
 | INN | in | feedback input, tied to OUT at the load |
 | OUT | out | output, 0.15 V to VDD - 0.15 V |
 | IBIAS | in | 10 uA sunk by an NMOS diode (about 0.67 V), connected in power-down too |
-| PD | in | static power-down, active high; OUT is high impedance |
+| PD | in | static power-down, active high; OUT is high impedance except at ff, 85 C (doc/datasheet.md) |
 | VDD, VSS | supply | 1.7 to 1.95 V |
 
 ## Results
 
-The extracted column comes from `signoff run signoff/poprail.toml` on this commit, which
-simulates the core drawn by layout/poprail.tcl, extracted by Magic with capacitance only (1,188
-MOS fingers, dummies included, and 2,545 fF of wiring). The schematic column comes from the same configuration on
-commit 00ee056, before the core had its layout (kit devices with junction areas, no wire loads).
-Worst means the worst of tt, ss_1v70_m40, ff_1v95_85 and ss_1v70_m40_lowrc.
+The figures come from `signoff run signoff/poprail.toml` on commit 0c1947f, whose circuit and
+layout are those of this commit. It simulates the core drawn by layout/poprail.tcl, extracted
+by Magic with capacitance only (1,333 MOS fingers, dummies included, and 2,818 fF of wiring).
+Worst means the worst of tt, ss_1v70_m40, ff_1v95_85 and ss_1v70_m40_lowrc. Bold figures miss
+their limit and are listed in signoff/pending.
 
-| row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst |
-|---|---|---|---|---|---|
-| open-loop gain at VDD/2 (ac.gain_db) | >= 66 dB | 91.0 dB | 84.5 dB, ff_1v95_85 | 91.0 dB | 84.5 dB, ff_1v95_85 |
-| phase margin (ac.pm_deg) | >= 60 deg (65 stretch) | 84.9 deg | 75.1 deg, ss_1v70_m40_lowrc | 81.5 deg | 71.4 deg, ss_1v70_m40_lowrc |
-| unity-gain frequency (ac.ugf_mhz) | | 33.8 MHz | | 32.1 MHz | |
-| rising step, 0.05 % (settle.rise_ns) | <= 150 ns (100 stretch) | 53.5 ns | 63.4 ns, ss_1v70_m40 | 55.8 ns | 66.0 ns, ss_1v70_m40 |
-| falling step, 0.05 % (settle.fall_ns) | <= 150 ns (100 stretch) | 54.0 ns | 66.0 ns, ss_1v70_m40 | 53.4 ns | 65.8 ns, ss_1v70_m40 |
-| slew-rate difference (settle.slew_match_pct) | <= 10 % | 5.6 % | 7.3 %, ss_1v70_m40 | 1.2 % | 1.6 %, ss_1v70_m40_lowrc |
-| least gain, 0.15 V to VDD - 0.15 V (cmr.gain_min_db) | >= 60 dB at ss_1v70_m40 | 68.1 dB | 73.4 dB at ss_1v70_m40 | 68.1 dB | 73.6 dB at ss_1v70_m40 |
-| least phase margin over that range (cmr.pm_min_deg) | >= 60 deg | 82.1 deg | 73.4 deg, ss_1v70_m40_lowrc | 78.9 deg | 69.8 deg, ss_1v70_m40_lowrc |
-| mismatch, 40 samples (mc.pass) | >= 38 of 40 at ss_1v70_m40 and ss_1v70_m40_lowrc | 40 of 40 | 40 of 40 at both, sigma(Vos) 3.0 mV | 40 of 40 | 40 of 40 at both, sigma(Vos) 2.4 mV, least PM 69.8 deg |
-| supply current (iq.idd_ua) | <= 800 uA at tt | 518.5 uA | | 518.7 uA | |
-| wake from PD (wake.settle_us) | <= 2 us | 0.33 us | 0.36 us, ss_1v70_m40 | 0.41 us | 0.44 us, ss_1v70_m40 |
-| power-down current (wake.idd_pd_ua) | <= 1 uA at tt | 0.040 uA | | 0.041 uA | |
-| model against transistors (model.settle_err_pct) | <= 15 % at tt | | | 10.9 % | 17.7 %, ff_1v95_85 (recorded) |
+| row | limit | extracted, tt | extracted, worst |
+|---|---|---|---|
+| open-loop gain at VDD/2 (ac.gain_db) | >= 66 dB | 91.0 dB | 84.5 dB, ff_1v95_85 |
+| phase margin (ac.pm_deg) | >= 60 deg (65 stretch) | 81.2 deg | 70.7 deg, ss_1v70_m40_lowrc |
+| unity-gain frequency (ac.ugf_mhz) |  | 32.4 MHz |  |
+| rising step, 0.05 % (settle.rise_ns) | <= 150 ns (100 stretch) | 51.2 ns | 76.6 ns, ss_1v70_m40 |
+| falling step, 0.05 % (settle.fall_ns) | <= 150 ns (100 stretch) | 49.6 ns | 65.9 ns, ss_1v70_m40 |
+| slew-rate difference (settle.slew_match_pct) | <= 10 % | 2.1 % | 2.6 %, ss_1v70_m40 |
+| end steps, worst edge (ends.worst_ns) | <= 150 ns (100 stretch) | 86.5 ns | 86.5 ns, tt |
+| end steps, least slew rate (ends.slew_min_vus) | >= 10 V/us | 17.7 V/us | 14.5 V/us, ss_1v70_m40 |
+| end steps, slew-rate difference (ends.slew_match_pct) | <= 10 % | **30.1 %** | **31.8 %, ss_1v70_m40_lowrc** (pending) |
+| least gain, 0.15 V to VDD - 0.15 V (cmr.gain_min_db) | >= 60 dB at ss_1v70_m40 | 71.3 dB | 77.2 dB at ss_1v70_m40, 57.7 dB at ff_1v95_85 (recorded) |
+| least phase margin over that range (cmr.pm_min_deg) | >= 60 deg | 72.6 deg | 64.9 deg, ss_1v70_m40_lowrc |
+| largest over least unity-gain frequency over that range (cmr.ugf_ratio) | <= 1.5 (1.2 stretch) | **2.18** | **2.18, tt** (pending), 1.43 at ss_1v70_m40_lowrc |
+| least model GBW of five levels (model.gbw_min_mhz) | >= 16 MHz | 27.3 MHz | 25.7 MHz, ss_1v70_m40 |
+| mismatch, 40 samples (mc.pass) | >= 38 of 40 at ss_1v70_m40 and ss_1v70_m40_lowrc |  | 40 of 40 at both, sigma(Vos) 3.0 mV, least PM 68.5 deg |
+| supply current (iq.idd_ua) | <= 800 uA at tt | 539.9 uA |  |
+| settling figure of merit (settle.fom, ends.fom) | >= 0.2 pF V/(ns mA) (stretch) | 0.086, ends 0.053 | ends 0.053, tt |
+| wake from PD (wake.settle_us) | <= 2 us | 0.41 us | 0.45 us, ss_1v70_m40 |
+| power-down current (wake.idd_pd_ua) | <= 1 uA at tt | 0.041 uA |  |
+| model against transistors (model.settle_err_pct) | <= 15 % at tt | 6.7 % | 34.8 %, ff_1v95_85 (recorded) |
 
 The rows that read device internals run on the schematic top loaded with the extracted wiring
-(spice/poprail_loaded.spice), with `signoff run signoff/poprail_schematic.toml` on this commit:
-phase margin 67.4 deg at ss_1v70_m40_lowrc (row loaded_pm), least cascode current 10.5 uA
-(row slew_cascodes, limit 5 uA), least class-AB loop headroom 90.5 mV at 1.6 V and output
-quiescent current 164.8 to 196.6 uA from 1.6 to 1.8 V at ss_1v70_m40 (rows loop_headroom and
-loop_iq), least top-branch headroom 63.2 mV at ff_1v95_85 (row top_headroom).
+(spice/poprail_loaded.spice), with `signoff run signoff/poprail_schematic.toml` on the same
+commit: phase margin 66.4 deg at ss_1v70_m40_lowrc (row loaded_pm), least class-AB loop
+headroom 90.5 mV at 1.6 V and output quiescent current 164.6 to 196.7 uA from 1.6 to 1.8 V at
+ss_1v70_m40 (rows loop_headroom and loop_iq), least top-branch headroom 63.0 mV at ff_1v95_85
+(row top_headroom). The summing-stage cascodes are cut off for a few nanoseconds in the steps
+(row slew_cascodes, below 0.0001 uA at ss_1v70_m40_lowrc), which stays in signoff/pending.
 
 The drawn core passes DRC in KLayout and Magic and LVS, and its extracted phase margin is 74.7
 to 86.3 deg over the three corners of the kind-analog configuration (row core_pm,
-`signoff run signoff/poprail_core.toml` on commit efdcc0f, with the current switches drawn). Its
-area is 29,864 um2.
+`signoff run signoff/poprail_core.toml`). Its area is 29,864 um2.
 
-Two figures outside the binding rows are worth knowing. At ff_1v95_85 the power-down current
-is 5.6 uA on the schematic, most of it leakage of the lvt output PMOS into the load, and the
-least gain over the common-mode range is 51.8 dB (extracted) with OUT at 0.15 V. The
-specification bounds the first at tt and the second at ss_1v70_m40 only, so both are
-recorded, not gated. The supply, temperature and passive crossings are in doc/crossings.md.
-The settling model agrees with the extracted core within 15 % at tt, as the specification asks,
-but not at every corner (17.7 % at ff_1v95_85, 16.2 % at ss_1v70_m40_lowrc), so those figures
-are printed by `signoff run` and held to nothing.
+Near either rail one input pair leaves its range, and a current switch hands its tail through a
+mirror to the other pair (doc/datasheet.md, "Input stage"). Before the switches, the end steps
+slewed at 8.1 V/us and settled in up to 124.6 ns at ss_1v70_m40 (doc/failures.md, "Slow and
+lopsided steps at the ends of the range"). Two figures outside the binding rows are worth
+knowing. At ff_1v95_85 the power-down current is 5.4 uA, most of it leakage of the lvt output
+PMOS into the load, and OUT sources 4.0 uA in power-down when held at 0.15 V. The least gain
+over the common-mode range is 57.7 dB there, with OUT at 0.15 V. The specification bounds the
+first at tt and the second at ss_1v70_m40 only, so both are recorded, not gated. The supply,
+temperature and passive crossings are in doc/crossings.md. The settling model agrees with the
+extracted core within 15 % at tt, as the specification asks, but not at every corner (up to
+34.8 % at ff_1v95_85), so those figures are printed by `signoff run` and held to nothing.
 
 The rows of the specification, the corners (tt at 1.8 V and 27 C, ss at 1.7 V and -40 C, ff at
 1.95 V and 85 C) and their limits are in signoff/poprail.limits.toml. The project's own rows
@@ -173,12 +183,12 @@ The cmr bench is a command bench with two ngspice runs after one operating point
 steps the common mode from 0.15 V to VDD - 0.15 V in 50 mV. Every coarse interval whose ends
 differ by more than 10 % of the unity-gain frequency, 2 deg of phase margin or 3 dB of gain is
 then filled with 10 mV points in the fine run, so each corner's own handovers get 10 mV steps
-wherever they lie. More than 64 fine points fail the bench. At each point the gain is read from
-a run at 1 Hz alone, and the crossing and the phase margin from a band of 3 to 300 MHz, 25
-points a decade. Against a full sweep at 50 points a decade this moved no crossing by more than
-0.04 % and no margin by more than 0.05 deg over 215 points of the loaded schematic, and a
-crossing outside the band fails the point. The operating point takes most
-of a point's time, and the kit's models need several seconds of gmin stepping to find it from
+wherever they lie. More than 64 fine points fail the bench. At each point the loop is swept from
+1 Hz to 300 MHz at 25 points a decade (once with each injection), which gives the gain at 1 Hz,
+the crossing and the phase margin.
+Against 50 points a decade this moved no crossing by more than 0.04 % and no margin by more
+than 0.05 deg over 215 points of the loaded schematic. The operating point takes most of a
+point's time, and the kit's models need several seconds of gmin stepping to find it from
 nothing, so every node starts from the operating point at VDD/2. `python3 -m poprail.cmr_bench
 --dense` sweeps each point from 1 Hz to 1 GHz without the starting point, as the bench did before.
 
@@ -283,5 +293,10 @@ split into slewing and linear settling with an effective overdrive of 0.1 V, the
 input pair takes a 1.5 margin, the second pole is placed at 2.5 times the GBW of both pairs,
 Cc is near 5 Cx and Rz starts at 1/gm. `python3 sizing/size.py` prints every step and each
 departure from the 2.5 V design with its reason; `make size-check` fails when a netlist differs
-from what it writes. The 2.5 V design is described in "Design steps of a two-stage
+from what it writes. The gm-equalized input stage has a step of its own (equalize), which the 2.5
+V design did not need. It sizes the switches and the two mirrors, and prints the handovers, the
+crossing, phase margin and p2 at 0.15 V, VDD/2 and VDD - 0.15 V at every corner, and what the
+summing sources would need by the tail-node rule. Those figures come from benches on the loaded
+schematic and are written into size.py as data, since the tables alone do not predict them.
+The 2.5 V design is described in "Design steps of a two-stage
 Miller-compensated amplifier" (steps (1) to (10)), a forum note in Chinese.

@@ -6,12 +6,12 @@ signals and references inside a mixed-signal chip, and settles a 0.5 V step to 0
 low-threshold input pairs (nfet_01v8_lvt and pfet_01v8_lvt) feed a folded-cascode summing
 stage, whose two outputs drive a push-pull output pair through a floating class-AB control.
 Each output gate has its own Miller capacitor (cap_mim_m3_1, 1.1 pF) with a nulling resistor
-(res_high_po, 3 kohm). The core is one drawn cell of 26,926 um2.
+(res_high_po, 3 kohm). The core is one drawn cell of 29,864 um2.
 
 Figures in this sheet carry their source. Extracted figures come from the core drawn by
 layout/poprail.tcl and extracted by Magic with capacitance only, and model figures from
 poprail/model.py. Unless a row says otherwise, they are from `signoff run signoff/poprail.toml`
-on commit b731250, whose circuit and layout are those of every commit since e44b3df.
+on commit 0c1947f, whose circuit and layout are those of this commit.
 
 ## Pins
 
@@ -39,10 +39,35 @@ INN --+    (N and P pairs) --p1,p2-->  |  ^        ^  (Mp, Mn,    |
 | block | contents |
 |---|---|
 | pr_bias | reference diode, PMOS references, low-voltage cascode gates, the two class-AB stacks, the PD decode and the power-down switches |
-| pr_input | N and P input pairs with their tails; the P pair's well is on its common source |
+| pr_input | N and P input pairs with their tails, a current switch and mirror each way, and the replicas that set the switch levels; the P pair's well is on its common source |
 | pr_fold | summing sources and cascodes on top, cascoded mirror at the bottom |
 | pr_classab | class-AB pair between the output gates and its twin in the mirror branch |
 | pr_output | Mp and Mn, Cc and Rz on each gate, power-down clamps |
+
+## Input stage
+
+Near either rail only one of the two input pairs conducts, and with fixed tails the loop there
+would run at about half its mid-supply speed. Each tail node therefore carries a current switch
+of the pair's own device type. As the common mode leaves the N pair's range, the switch XMSN
+takes the N tail and a PMOS mirror (12:20 fingers) adds 1.67 times that current to the P tail. Near VDD the
+switch XMSP takes the P tail and an NMOS mirror (10:8 fingers) adds 0.8 times it to the N tail. The switch
+gates sit on replicas of the tail nodes (a pair-type device over a tail-type device at one
+bias unit), so the handovers follow the corner. The two ratios differ because they were set
+from loop-gain runs at both ends at every corner. The N ratio is held down by the phase margin
+at ss, -40 C, where the N pair is the stronger of the two, and near VDD at tt and ff the output
+stage, not the input pair, sets the crossing.
+
+The handovers, from a DC sweep of the follower's input on the loaded schematic (sizing/size.py
+prints them):
+
+| corner | N tail in its switch, 90 / 50 / 10 % | P tail in its switch, 10 / 50 / 90 % | VDD/2 |
+|---|---|---|---|
+| tt | 0.588 / 0.687 / 0.788 V | 1.173 / 1.310 / 1.437 V | 0.900 V, 112 and 273 mV clear |
+| ss_1v70_m40 | 0.630 / 0.715 / 0.804 V | 0.892 / 1.013 / 1.123 V | 0.850 V, 46 and 42 mV clear |
+| ff_1v95_85 | 0.554 / 0.666 / 0.780 V | 1.482 / 1.635 / 1.780 V | 0.975 V, 195 and 507 mV clear |
+
+At ss, -40 C VDD/2 lies close to both handovers, and 3.0 and 4.7 % of the tails are already in
+the switches there.
 
 ## Bias and power-down
 
@@ -52,9 +77,20 @@ The diode stays connected in power-down and keeps sinking the bench current ther
 at 0.63 to 0.73 V.
 
 PD is static and active high. Two inverters inside pr_bias decode it, and there is no clocked
-logic in the IP. With PD high the bias lines are pulled to their rails, both output gates are
-clamped off and OUT is high impedance. PD must not toggle faster than the wake time below,
-because the buffer is not specified while it wakes.
+logic in the IP. With PD high the bias lines are pulled to their rails and both output gates
+are clamped off. OUT is then high impedance except at the fast, hot corner, where the lvt
+output PMOS leaks. The table gives the current that OUT sources with PD high and OUT held near
+each rail (bench wake, extracted layout, commit 0c1947f):
+
+| corner | OUT at 0.15 V | OUT at VDD - 0.15 V |
+|---|---|---|
+| tt | 0.026 uA | 0.007 uA |
+| ss_1v70_m40 | below 0.001 uA | below 0.001 uA |
+| ff_1v95_85 | 4.024 uA | 1.186 uA |
+| ss_1v70_m40_lowrc | below 0.001 uA | below 0.001 uA |
+
+PD must not toggle faster than the wake time below, because the buffer is not specified while
+it wakes.
 
 ## Use
 
@@ -70,7 +106,7 @@ use, which is what every bench simulates:
 | step | 0.5 V, VDD/2 - 0.25 V to VDD/2 + 0.25 V and back |
 
 Note that the input range is rail-to-rail, but the loop gain is held to 60 dB from 0.15 V to
-VDD - 0.15 V at the slow corner only. At ff_1v95_85 it falls to 51.8 dB with OUT at 0.15 V.
+VDD - 0.15 V at the slow corner only. At ff_1v95_85 it falls to 57.7 dB with OUT at 0.15 V.
 Offsets are untrimmed.
 
 ## Electrical characteristics
@@ -83,37 +119,55 @@ resistors and capacitors high), ff_1v95_85 (1.95 V, 85 C, low) and ss_1v70_m40_l
 |---|---|---|---|---|---|---|
 | supply voltage | | 1.7 | 1.8 | 1.95 | V | specification |
 | temperature | | -40 | 27 | 85 | C | specification |
-| supply current (iq.idd_ua) | idle, 10 uA of IBIAS included | 449 | 519 | 587 | uA | E |
+| supply current (iq.idd_ua) | idle, 10 uA of IBIAS included | 471 | 540 | 609 | uA | E |
 | power-down current (wake.idd_pd_ua) | PD high, tt | | 0.041 | | uA | E |
-| wake time (wake.settle_us) | PD falling to OUT within 250 uV, input at VDD/2 | 0.38 | 0.41 | 0.44 | us | E |
+| wake time (wake.settle_us) | PD falling to OUT within 250 uV, input at VDD/2 | 0.39 | 0.41 | 0.45 | us | E |
 | IBIAS in power-down (wake.vibias_pd_v) | | 0.63 | 0.67 | 0.73 | V | E |
 | open-loop DC gain (ac.gain_db) | common mode VDD/2 | 84.5 | 91.0 | 93.0 | dB | E |
-| least open-loop gain (cmr.gain_min_db) | common mode 0.15 V to VDD - 0.15 V | 51.8 | 68.1 | 73.6 | dB | E |
-| unity-gain frequency (ac.ugf_mhz) | | 31.3 | 32.1 | 35.6 | MHz | E |
-| GBW, least of three levels (model.gbw_min_mhz) | 0.65, 0.90 and 1.15 V at tt | 23.1 | 27.5 | 29.5 | MHz | M, from the E loop gain |
-| phase margin (ac.pm_deg) | common mode VDD/2 | 71.4 | 81.5 | 86.9 | deg | E |
-| least phase margin (cmr.pm_min_deg) | common mode 0.15 V to VDD - 0.15 V | 69.8 | 78.9 | 83.9 | deg | E |
-| slew rate, rising (settle.slew_rise_vus) | 20 to 80 % of the step | 15.2 | 17.7 | 20.4 | V/us | E |
-| slew rate, falling (settle.slew_fall_vus) | 20 to 80 % of the step | 15.2 | 17.5 | 20.2 | V/us | E |
-| slew-rate difference (settle.slew_match_pct) | | 0.6 | 1.2 | 1.6 | % | E |
-| settling, rising (settle.rise_ns) | 0.5 V step to 0.05 % | 42.2 | 55.8 | 66.0 | ns | E |
-| settling, falling (settle.fall_ns) | 0.5 V step to 0.05 % | 35.7 | 53.4 | 65.8 | ns | E |
-| overshoot (settle.overshoot_pct) | | 0.004 | 0.005 | 0.26 | % | E |
-| offset, sigma (mc.vos_mv) | 40 fixed-seed samples | 2.27 | 2.30 | 2.41 | mV | E |
-| offset, largest of 40 samples | | | | 6.0 | mV | E |
+| least open-loop gain (cmr.gain_min_db) | common mode 0.15 V to VDD - 0.15 V | 57.7 | 71.3 | 77.2 | dB | E |
+| unity-gain frequency (ac.ugf_mhz) | common mode VDD/2 | 31.5 | 32.4 | 35.6 | MHz | E |
+| least unity-gain frequency (cmr.ugf_min_mhz) | common mode 0.15 V to VDD - 0.15 V | 15.3 | 15.3 | 25.9 | MHz | E |
+| largest over least unity-gain frequency (cmr.ugf_ratio) | common mode 0.15 V to VDD - 0.15 V | 1.42 | 2.18 | 2.18 |  | E |
+| GBW, least of five levels (model.gbw_min_mhz) | VDD/2, VDD/2 +/- 0.25 V, 0.4 V, VDD - 0.4 V | 25.7 | 27.3 | 32.1 | MHz | M, from the E loop gain |
+| phase margin (ac.pm_deg) | common mode VDD/2 | 70.7 | 81.2 | 86.3 | deg | E |
+| least phase margin (cmr.pm_min_deg) | common mode 0.15 V to VDD - 0.15 V | 64.9 | 72.6 | 79.2 | deg | E |
+| slew rate, rising (settle.slew_rise_vus) | 20 to 80 % of the step | 15.7 | 18.6 | 20.8 | V/us | E |
+| slew rate, falling (settle.slew_fall_vus) | 20 to 80 % of the step | 15.3 | 18.2 | 21.2 | V/us | E |
+| slew-rate difference (settle.slew_match_pct) |  | 1.4 | 2.1 | 2.6 | % | E |
+| settling, rising (settle.rise_ns) | 0.5 V step to 0.05 % | 43.8 | 51.2 | 76.6 | ns | E |
+| settling, falling (settle.fall_ns) | 0.5 V step to 0.05 % | 39.2 | 49.6 | 65.9 | ns | E |
+| overshoot (settle.overshoot_pct) |  | 0.007 | 0.007 | 0.451 | % | E |
+| figure of merit (settle.fom) | 5 pF x 0.5 V / (settling time x supply current) | 0.065 | 0.086 | 0.086 | pF V/(ns mA) | E |
+| end steps, worst edge (ends.worst_ns) | 0.15 to 0.65 V and VDD - 0.65 to VDD - 0.15 V, and back, to 0.05 % | 66.1 | 86.5 | 86.5 | ns | E |
+| end steps, least slew rate (ends.slew_min_vus) | 20 to 80 % of each edge | 14.5 | 17.7 | 18.7 | V/us | E |
+| end steps, slew-rate difference (ends.slew_match_pct) | larger of the two ends | 22.3 | 30.1 | 31.8 | % | E |
+| end steps, figure of merit (ends.fom) | as above, worst edge | 0.053 | 0.053 | 0.079 | pF V/(ns mA) | E |
+| offset, sigma (mc.vos_mv) | 40 fixed-seed samples at ss_1v70_m40 (the same at ss_1v70_m40_lowrc) | | 3.02 | | mV | E |
+| offset, largest of the 40 samples | | | | 8.3 | mV | E |
 | mismatch yield (mc.pass) | \|Vos\| <= 10 mV, gain >= 66 dB, PM >= 60 deg | 40 of 40 | 40 of 40 | 40 of 40 | | E |
-| least phase margin of 40 samples | ss_1v70_m40_lowrc | 69.8 | | | deg | E |
-| output noise (model.noise_tran_uv) | 10 Hz to 1 GHz, VDD/2 | 208 | 245 | 272 | uV rms | E, .noise |
-| offset spread (model.offset_sigma_mv) | DC sensitivities | 2.55 | 2.59 | 2.70 | mV | M, from the E netlist |
-| settling, worse edge (model.settle_ns) | 0.5 V step to 0.05 % | 40.9 | 53.3 | 67.5 | ns | M |
-| model against extracted (model.settle_err_pct) | | 10.2 | 10.9 | 17.7 | % | M and E |
-| core area | | | 26,926 | | um2 | E, `signoff run signoff/poprail_core.toml` |
+| least phase margin of 40 samples | ss_1v70_m40_lowrc | 68.5 | | | deg | E |
+| output noise (model.noise_tran_uv) | 10 Hz to 1 GHz, VDD/2 | 209 | 246 | 272 | uV rms | E, .noise |
+| offset spread (model.offset_sigma_mv) | DC sensitivities | 2.55 | 2.59 | 2.69 | mV | M, from the E netlist |
+| settling, worse edge (model.settle_ns) | 0.5 V step to 0.05 % | 39.2 | 51.9 | 60.4 | ns | M |
+| model against extracted (model.settle_err_pct) |  | 6.7 | 6.7 | 34.8 | % | M and E |
+| core area | | | 29,864 | | um2 | E, `signoff run signoff/poprail_core.toml` |
+
+The end steps hold the 150 ns limit with room at every corner and slew at 14.5 V/us or more,
+but their rising and falling slew rates stay 22 to 32 % apart at the low end, and the crossing
+falls near VDD at tt and ff, where the output PMOS leaves saturation (2.18 times apart at tt).
+Both stay listed in signoff/pending, with their causes in doc/failures.md.
+
+Mismatch at tt and ff_1v95_85 is run outside CI with `make corners` (benches/corners.toml, 40
+fixed-seed samples each on the extracted core, commit 0c1947f with the row's corners named, as
+on this commit). Every sample holds at both: sigma(Vos) is 2.90 mV at tt and 2.87 mV at
+ff_1v95_85, the largest offset 7.8 mV, and the least phase margin 79.8 and 73.1 deg.
 
 The crossings that the supply, temperature and passive ranges also allow were run once outside
-CI with `make crossings` on commit e44b3df (doc/crossings.md). They hold every limit except the
-slew-rate match at fs, 1.7 V, -40 C with low R and C, 10.4 % against 10 %, which stays listed
-in signoff/pending. The least phase margin there is 70.9 deg (ss, 1.7 V, 85 C, low R and C),
-the longest settling 71.0 ns (ff, 1.7 V, 85 C, high R and C) and the least gain 83.3 dB.
+CI with `make crossings` on commit 6b0eef0 (doc/crossings.md). The least phase margin there is
+70.7 deg (ss, 1.7 V, 85 C, low R and C), the longest mid-supply settling 68.8 ns and the longest
+end-step settling 116.3 ns (ss, 1.7 V, 85 C), and the least gain 83.3 dB. The mid-supply
+slew-rate match at fs, 1.7 V, -40 C with low R and C is 12.1 % against 10 %, and the end steps
+are 17.5 to 34.5 % apart at every crossing. Both stay listed in signoff/pending.
 
 ## Settling and error model
 
@@ -161,32 +215,36 @@ systematic error of the operating point (finite gain included) as its mean and s
 v_n together as its spread. The settled error of a whole step takes the difference of the
 sensitivities at its two levels and the noise of both samples.
 
-Per corner, from the model bench of `signoff run signoff/poprail.toml` on commit b731250
+Per corner, from the model bench of `signoff run signoff/poprail.toml` on commit 0c1947f
 (the extracted core):
 
 | figure | tt | ss_1v70_m40 | ff_1v95_85 | ss_1v70_m40_lowrc |
 |---|---|---|---|---|
-| GBW, rising edge (1.15 V at tt) | 29.1 MHz | 26.8 MHz | 30.5 MHz | 33.6 MHz |
-| GBW, falling edge (0.65 V at tt) | 27.5 MHz | 23.1 MHz | 29.5 MHz | 29.0 MHz |
-| p2 at VDD/2 | 215 MHz | 621 MHz | 117 MHz | 105 MHz |
-| slew rate, rising and falling | 17.7, 17.5 V/us | 15.2, 15.2 V/us | 20.4, 20.2 V/us | 19.0, 18.7 V/us |
-| settling, model, rising and falling | 49.7, 53.3 ns | 59.3, 67.5 ns | 36.8, 40.9 ns | 41.8, 41.4 ns |
-| settling, extracted, rising and falling | 55.8, 53.4 ns | 66.0, 65.8 ns | 44.8, 41.6 ns | 42.2, 35.7 ns |
-| model against extracted (settle_err_pct) | 10.9 % | 10.2 % | 17.7 % | 16.2 % |
-| output noise, model | 221 uV | 201 uV | 246 uV | 191 uV |
-| output noise, extracted (.noise) | 245 uV | 219 uV | 272 uV | 208 uV |
-| offset spread sigma_os | 2.59 mV | 2.70 mV | 2.55 mV | 2.70 mV |
-| settled level, mean and sigma (worse edge) | -9, 2698 uV | -11, 3200 uV | -23, 2618 uV | -11, 3199 uV |
-| settled levels within 250 uV of INP | 7.4 % | 6.2 % | 7.6 % | 6.2 % |
-| step size error, mean and sigma | -9, 361 uV | 3, 652 uV | -22, 366 uV | 3, 646 uV |
-| steps within 250 uV of 0.5 V | 51 % | 30 % | 50 % | 30 % |
+| GBW, rising edge (1.15 V at tt) | 29.1 MHz | 25.9 MHz | 30.6 MHz | 32.4 MHz |
+| GBW, falling edge (0.65 V at tt) | 29.0 MHz | 27.2 MHz | 30.6 MHz | 34.0 MHz |
+| GBW at 0.4 V and at VDD - 0.4 V | 28.3, 27.3 MHz | 27.3, 25.7 MHz | 29.8, 30.1 MHz | 34.2, 32.1 MHz |
+| p2 at VDD/2 | 209 MHz | 520 MHz | 115 MHz | 102 MHz |
+| slew rate, rising and falling | 18.6, 18.3 V/us | 15.7, 15.5 V/us | 20.8, 21.3 V/us | 19.5, 19.4 V/us |
+| settling, model, rising and falling | 47.8, 51.9 ns | 54.4, 60.4 ns | 35.9, 39.2 ns | 50.2, 41.4 ns |
+| settling, extracted, rising and falling | 51.2, 49.6 ns | 76.6, 65.9 ns | 43.8, 60.0 ns | 59.6, 39.2 ns |
+| model against extracted (settle_err_pct) | 6.7 % | 28.9 % | 34.8 % | 15.8 % |
+| output noise, model | 219 uV | 196 uV | 245 uV | 189 uV |
+| output noise, extracted (.noise) | 246 uV | 221 uV | 272 uV | 209 uV |
+| offset spread sigma_os | 2.59 mV | 2.69 mV | 2.55 mV | 2.69 mV |
+| settled level, mean and sigma (worse edge) | -52, 2977 uV | -46, 3381 uV | -65, 2664 uV | -46, 3381 uV |
+| settled levels within 250 uV of INP | 6.7 % | 5.9 % | 7.5 % | 5.9 % |
+| step size error, mean and sigma | 38, 1118 uV | 98, 2370 uV | 20, 544 uV | 98, 2369 uV |
+| steps within 250 uV of 0.5 V | 18 % | 8 % | 35 % | 8 % |
 
 The model agrees with the extracted core within 15 % at tt, which is what the specification
-asks (row model_settle). At the other corners it is printed and not held to a limit. The
-residue is the zero of Rz, which the two-pole loop leaves out. On the rising edge at tt the
+asks (row model_settle). At the other corners it is printed and not held to a limit. At tt the
+residue is the zero of Rz, which the two-pole loop leaves out. On the rising edge the
 transistors slew faster than SR at first and then settle more slowly than the model in the last
 decade, where the closed-loop pole that sits near the zero carries the tail (doc/failures.md,
-"Model faster than the transistors").
+"Model faster than the transistors"). At ss_1v70_m40 and ff_1v95_85 the model is 29 and 35 %
+fast. There the step ends inside a handover of the current switches (the falling edge at ff
+ends at 0.73 V, in the N handover from 0.55 to 0.78 V), and the extracted edge takes a slow
+last part that the model has no term for. We did not trace that tail further.
 
 Note that the untrimmed offset, not the settling, dominates the absolute error. Only about 7 %
 of parts would hold a settled level within 250 uV of INP, while the error of a step's size,
@@ -196,13 +254,13 @@ from which the offset mostly cancels, is within 250 uV in about half of them.
 
 All curves are from the extracted layout and come from `make plots`, which reads the run
 folders of `signoff run signoff/poprail.toml` (poprail/plots.py), here those of the run on
-commit b731250.
+commit 0c1947f.
 
 ![loop gain](loop_gain.png)
 
 ![step response](step.png)
 
-![gain over common mode](cmr_gain.png)
+![gain and unity-gain frequency over common mode](cmr_gain.png)
 
 ![offset histogram](offset.png)
 
@@ -223,7 +281,8 @@ and `python3 sizing/size.py` prints every departure from it with its reason. In 
 | Rz is 3 kohm, 2.4 times the zero-placement estimate, not 1/gm (219 ohm). | The two Miller paths share OUT, so the one-path formula undercounts. The value is near the best phase margin at ff, 85 C. |
 | The Vdsat bound of Mp is 0.12 V, not 0.1 V. | The top-branch headroom at ff, 85 C needs the current density. The gain is still held from 0.15 V to VDD - 0.15 V. |
 | The pairs are sized for two thirds of the GBW that places p2. | The first cut settled in 48 ns against a 100 ns aim, and its phase margin fell to 58.7 deg at ss, -40 C with low R and C under the drawn core's loads. The spare speed went into margin. |
-| The summing sources carry 2 times both tails, not 1.2. | The P pair's tail node discharges through the pair at the falling edge, and at 1.2 and 1.5 the output-side bottom cascode was starved. |
+| The summing sources carry 2 times both tails, not 1.2. | At 1.2 and 1.5 the output-side bottom cascode was starved. The rule of the gm-equalized stage (tail plus the tail node's C dV/dt plus 5 uA) asks 282 uA a source, beyond the supply limit, so the cascode is still cut off briefly in the steps (signoff/pending). |
+| The switch mirrors run at 1:1.67 into the P tail and 1:0.8 into the N tail, not at the gm tables' 1:1.6 and 1:1. | Set from loop-gain runs at both ends at every corner. A larger N ratio took the phase margin at ss, -40 C with low R and C below 60 deg. |
 | The summing sources and the bottom mirror are long devices. | Their gm is several times the pair's, so their mismatch dominates the offset. |
 
 ## What was not characterised
