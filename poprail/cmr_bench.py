@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .measure import loop_figures, read_plot, vector
+from .measure import loop_figures, print_figures, read_plot, require_finite, vector
 from .model_bench import ROOT, BenchError, _ngspice, nodesets
 
 MARGIN = 0.15
@@ -145,17 +145,14 @@ def main(argv=None):
         fine = refinement(points)
         points.update(run_sweep(*sweep, "fine", fine, mode, start))
         lines, figures = summary(points)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise BenchError(f"{name} is not finite")
+        require_finite(figures)
     except (BenchError, ValueError, KeyError, OSError) as e:
         print(f"cmr_bench: error: {e}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
     print(f"fine_points = {len(fine)}")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -1,9 +1,8 @@
 """End-of-range step post script: python3 -m poprail.ends_post [folder]"""
-import math
 import os
 import sys
 
-from .measure import RawFileError, read_raw, worst
+from .measure import RawFileError, print_figures, read_raw, require_finite, worst
 from .settle_post import (figures as step_figures, settling_fom, slew_match_pct,
                           slew_rates)
 
@@ -60,14 +59,11 @@ def main(argv=None):
                 raise RawFileError("SIGNOFF_DIR is set but empty")
         plots = {end: _plot(os.path.join(folder, f"ends_{end}.raw")) for end in ENDS}
         figs = measure(plots)
-        for name, value in figs:
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is not a finite number ({value})")
+        require_finite(figs)
     except (ValueError, KeyError) as e:
         print(f"ends_post: error: {e.args[0] if e.args else e}", file=sys.stderr)
         return 1
-    for name, value in figs:
-        print(f"{name} = {value:.6g}")
+    print_figures(figs)
     return 0
 
 

@@ -348,6 +348,18 @@ def finite_number(text, what):
     return value
 
 
+def require_finite(figures):
+    """Raise ValueError for the first (name, value) pair whose value is not finite."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not a finite number ({value})")
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
 def raw_path(default_name, args):
     """Raw file for a post script: args[0] (a file, or a folder holding default_name), else
     $SIGNOFF_DIR/default_name, else ./default_name when SIGNOFF_DIR is unset."""
@@ -377,15 +389,12 @@ def post_main(prog, raw_name, needs, run, argv=None):
             raise ValueError(f"no plot holds all of {', '.join(needs)} "
                              f"(has: {'; '.join(', '.join(p['names']) for p in plots)})")
         figs = run(plot)
-        for k, v in figs:
-            if not math.isfinite(v):
-                raise ValueError(f"{k} is not a finite number ({v})")
+        require_finite(figs)
     except RawFileError as e:
         print(f"{prog}: error: {e}", file=sys.stderr)
         return 1
     except (ValueError, KeyError) as e:
         print(f"{prog}: error: {path}: {e.args[0] if e.args else e}", file=sys.stderr)
         return 1
-    for k, v in figs:
-        print(f"{k} = {v:.6g}")
+    print_figures(figs)
     return 0

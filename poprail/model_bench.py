@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 from . import model
-from .measure import (finite_number, gbw_asymptote, loop_figures, read_plot, slew_rate,
-                      vector, worst)
+from .measure import (finite_number, gbw_asymptote, loop_figures, print_figures, read_plot,
+                      require_finite, slew_rate, vector, worst)
 from .settle_post import measure as measure_step, segments
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -388,14 +388,11 @@ def main():
                      folder, f"sense_{level}")
         _ngspice(step_deck(env["HEADER"], env["NETLIST"]), folder, "step")
         figures = evaluate(folder, log, levels, groups, found, temp)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise BenchError(f"{name} is not finite")
+        require_finite(figures)
     except (BenchError, ValueError, KeyError, OSError) as e:
         print(f"model_bench: error: {e}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
