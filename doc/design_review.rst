@@ -354,11 +354,16 @@ the switches). Figures are from the runs named in the section above.
      - The end steps, two more model levels and the added fingers take CI for the 1.8 V core
        to 24 to 27 minutes.
      - minor
-     - The mismatch rows at tt and ff_1v95_85 moved to ``make corners``. The mismatch bench
-       takes its offset from one operating point and its loop from 25 points a decade, the
-       common-mode band runs from 3 to 300 MHz at 25 points a decade, and the power-down
-       output currents are operating points.
-     - .ci/run on a clean clone: @CI@
+     - The mismatch rows at tt and ff_1v95_85 moved to ``make corners``. Every run of the
+       extracted core spends about a CPU-minute (all cores busy) loading its 1,333 fingers, and each operating
+       point several seconds more, so the benches now take fewer of both. The mismatch bench
+       takes its offset from one operating point and its loop from one sweep per injection at
+       25 points a decade, the common-mode bench does the same at each point, and the
+       power-down output currents are operating points.
+     - .ci/run on a clean clone at commit 6171237: 29.6 minutes on 8 cores (212 CPU-minutes),
+       against 26 minutes before the change. The 20 minutes are missed. The mismatch samples
+       took 55 CPU-minutes (130 before the bench changes), the model bench 53 and the
+       common-mode sweeps 36.
    * - S6
      - At ff the P handover sits near 1.55 to 1.71 V, outside a fixed 10 mV window.
      - minor

@@ -99,22 +99,22 @@ PDK_ROOT, Python 3.11) two commands do all the set-up:
     make        # gm/ID tables, sizing, every bench at tt, and the results table
     make test   # pytest, the size check, the layout, and signoff run on each configuration
 
-`make` builds the gm/ID tables (sizing/lut.py, about 30 s), runs the sizing procedure
+`make` builds the gm/ID tables (sizing/lut.py, about 50 s), runs the sizing procedure
 (sizing/size.py), which writes the device sizes into spice/, draws the core, and then runs
-each bench at tt, on the extracted core where signoff/poprail.toml simulates it (about 18
-minutes before the model bench was added, most of it the common-mode sweep and the 40
-mismatch samples; the model bench took about 4 more minutes at tt on its own).
+each bench at tt, on the extracted core where signoff/poprail.toml simulates it.
 `make layout` draws the core into build/layout/poprail.gds (a few seconds in Magic), and
 `make layout-png` renders doc/layout.png from it. `make crossings` runs the short benches at
-the supply, temperature and passive crossings (doc/crossings.md), outside CI.
+the supply, temperature and passive crossings (doc/crossings.md), and `make corners` the
+mismatch samples at tt and ff_1v95_85 (doc/datasheet.md), both outside CI.
 `make plots` draws the datasheet's curves into doc/ from the run folders of the last
 `signoff run signoff/poprail.toml`, outside CI.
-`make test` is what CI runs (.ci/run). On clean clones with an empty HOME, .ci/run took 27
-minutes on 8 cores (157 CPU-minutes) at commit e44b3df, before the model, and 29 and 26
-minutes (186 and 167 CPU-minutes) at commits 95e84aa and b731250, with the model bench at four
-corners (about 4 CPU-minutes a corner), and 26 minutes (167 CPU-minutes) at d6ae52c. Most of the time goes to the 160 mismatch samples and
-the common-mode sweeps on the extracted core. Each sweep took 12 to 15 minutes a
-corner with all cores busy, which sets the length of CI.
+`make test` is what CI runs (.ci/run). On a clean clone with an empty HOME, .ci/run took 29.6
+minutes on 8 cores (212 CPU-minutes) at commit 6171237, against 26 minutes (167 CPU-minutes)
+at d6ae52c before the end steps and the gm-equalized stage. That misses the 20 minutes that the
+plan leaves the 1.8 V core. Every ngspice run of the extracted core spends about a CPU-minute
+loading its 1,333 fingers, and a run of signoff/poprail.toml makes about 140 of them, so the
+80 mismatch samples, the model bench (about 13 CPU-minutes a corner) and the common-mode sweeps
+(about 9) set the length.
 Python needs numpy, pytest and matplotlib (requirements.txt). The
 raw-file reader in poprail/measure.py is our own, so no SPICE parsing library is needed.
 
@@ -127,7 +127,7 @@ is signed off. While open rows remain in signoff/pending, the verdict is SIGNOFF
 |---|---|---|
 | signoff/poprail_core.toml | the extracted core | DRC, LVS, extraction, row core_pm, the layout fault |
 | signoff/poprail.toml | the extracted core | every locked row, the settling model and the project's own rows, at four corners |
-| signoff/poprail_schematic.toml | the loaded schematic | rows that read device internals, the Rz fault and the tail fault of the model |
+| signoff/poprail_schematic.toml | the loaded schematic | rows that read device internals, the Rz fault, and the tail and switch faults of the model |
 | benches/crossings.toml | the extracted core | short benches at the supply, temperature and passive crossings (`make crossings`, outside CI) |
 | benches/crossings_schematic.toml | the loaded schematic | the rows of device internals at the crossings (`make crossings`, outside CI) |
 | benches/corners.toml | the extracted core | 40 mismatch samples at tt and ff_1v95_85 (`make corners`, outside CI) |
