@@ -362,8 +362,7 @@ the switches). Figures are from the runs named in the section above.
        power-down output currents are operating points.
      - .ci/run on a clean clone at commit 6171237: 29.6 minutes on 8 cores (212 CPU-minutes),
        against 26 minutes before the change. The 20 minutes are missed. The mismatch samples
-       took 55 CPU-minutes (130 before the bench changes), the model bench 53 and the
-       common-mode sweeps 36.
+       took about 55 CPU-minutes, the model bench 53 and the common-mode sweeps 36.
    * - S6
      - At ff the P handover sits near 1.55 to 1.71 V, outside a fixed 10 mV window.
      - minor

@@ -112,7 +112,7 @@ mismatch samples at tt and ff_1v95_85 (doc/datasheet.md), both outside CI.
 minutes on 8 cores (212 CPU-minutes) at commit 6171237, against 26 minutes (167 CPU-minutes)
 at d6ae52c before the end steps and the gm-equalized stage. That misses the 20 minutes that the
 plan leaves the 1.8 V core. Every ngspice run of the extracted core spends about a CPU-minute
-loading its 1,333 fingers, and a run of signoff/poprail.toml makes about 140 of them, so the
+loading its 1,333 fingers, and a run of signoff/poprail.toml makes about 130 of them, so the
 80 mismatch samples, the model bench (about 13 CPU-minutes a corner) and the common-mode sweeps
 (about 9) set the length.
 Python needs numpy, pytest and matplotlib (requirements.txt). The
