@@ -9,8 +9,8 @@ import numpy as np
 
 from . import model
 from .measure import (finite_number, gbw_asymptote, loop_figures, print_figures, read_plot,
-                      require_finite, slew_rate, vector, worst)
-from .settle_post import measure as measure_step, segments
+                      require_finite, vector, worst)
+from .settle_post import measure as measure_step, slew_rates
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "poprail"
@@ -243,15 +243,9 @@ def avt_of(kind):
     return table[kind]
 
 
-def _edges(plot):
+def edge_slews(plot):
     """Slew rate of each edge of the slewing run, {"rise": V/s, "fall": V/s}."""
-    t, src, out = (np.real(vector(plot, n)) for n in ("time", "v(vsrc)", "v(out)"))
-    lo, hi = float(src.min()), float(src.max())
-    rates = {}
-    for name, t0, _, _ in segments(t, src):
-        start, end = (lo, hi) if name == "rise" else (hi, lo)
-        rates[name] = slew_rate(t, out, t0, start, end)
-    return rates
+    return {edge: rate * 1e6 for edge, rate in slew_rates(plot).items()}
 
 
 def gbw_figures(gbw_hz):
@@ -280,7 +274,7 @@ def evaluate(folder, log, levels, groups, found, temp):
         gbw[level] = gbw_asymptote(freq, loop, loop_figures(freq, loop)[1])
 
     # slewing and settling of each edge, with the loop at its final level
-    slews = _edges(read_plot(os.path.join(folder, "slew.raw")))
+    slews = edge_slews(read_plot(os.path.join(folder, "slew.raw")))
     settle = {edge: model.settle_ns(loops[edge], slews[edge], STEP, BAND)
               for edge in ("rise", "fall")}
     step = dict(measure_step(read_plot(os.path.join(folder, "step.raw"))))

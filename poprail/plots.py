@@ -9,7 +9,7 @@ import numpy as np
 
 from . import model
 from .measure import finite_number, read_plot, vector, window_mean
-from .model_bench import BAND, STEP, _edges
+from .model_bench import BAND, STEP, edge_slews
 from .settle_post import WINDOW, segments
 
 matplotlib.use("Agg")
@@ -180,7 +180,7 @@ def read_model(folder, tau):
     path = os.path.join(folder, "slew.raw")
     plot, _ = read_vectors(path, ("time", "v(vsrc)", "v(out)"))
     try:
-        slews = _edges(plot)
+        slews = edge_slews(plot)
     except ValueError as e:
         raise PlotError(f"{path}: {e}") from None
     errors = {}

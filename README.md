@@ -177,7 +177,9 @@ gives `<name>_min_ua`, its least value over the record.
 The figure of merit of the settle and ends benches is 5 pF x 0.5 V over the worst edge's settling
 time times the supply current, in pF V/(ns mA). The supply current (idd) is the mean over the
 10 ns before the first edge of the same run, and it counts the 10 uA into IBIAS, as the iq bench
-does. At tt the settle bench gives 0.087 (55.8 ns at 518 uA).
+does. At tt the settle bench gives 0.086 (51.2 ns at 565 uA, commit 0c1947f). The step starts
+at VDD/2 - 0.25 V, inside the N handover at tt, so its supply current is higher than the
+iq bench's 540 uA at VDD/2.
 
 The cmr bench is a command bench with two ngspice runs after one operating point. The coarse run
 steps the common mode from 0.15 V to VDD - 0.15 V in 50 mV. Every coarse interval whose ends
