@@ -191,6 +191,11 @@ zero lifts the phase margin to 93.5 deg, and the two-pole fit (PM = 90 deg - ata
 no second pole to give. The end levels only feed model_gbw, so they now take the GBW from the
 -20 dB/decade asymptote alone, and the two-pole fit stays at the step's three levels.
 
+With the switches in, the same error came back at a level of the step itself: at ss_1v70_m40
+the rising edge ends at 1.1 V, inside the P handover, and the loop there has 93.1 deg of margin
+(`signoff run signoff/poprail.toml`, commit 6b0eef0). The fit now takes a margin above 89 deg
+as 89 deg, which puts p2 57 times above the crossing, so that loop settles as one pole.
+
 ## Slew rates apart at the ends with the current switches
 
 With the switches in, the low-end step on the loaded schematic still rises at 20.0 V/us and
@@ -253,3 +258,21 @@ or cmr on the loaded schematic:
 
 The high end is held by the output stage, not by the input stage's gm. The row cmr_ugf_ratio
 stays in signoff/pending with the figures of the extracted core.
+
+## Common-mode sweep over its time-out
+
+The first full run of the switched core (`signoff run signoff/poprail.toml`, commit 6b0eef0)
+took 47 minutes and 318 CPU-minutes, and the common-mode sweep at ff_1v95_85 passed its
+20-minute time-out, so cmr_pm and cmr_ugf_ratio had no figure there. Every ngspice run of the
+extracted core spends most of a minute loading its fingers, and every operating point several
+seconds of gmin stepping. The sweep now takes one operating point per injection at each point
+instead of two, the mismatch bench one operating point for its offset instead of a 2 us
+transient and one sweep per injection, and the power-down output currents of the wake bench are
+operating points. The time-out is 30 minutes. The clean-clone run then took 212 CPU-minutes.
+
+## Mismatch at tt and ff_1v95_85 at tt alone
+
+When the row mismatch_corners moved from signoff/poprail.toml to benches/corners.toml, its
+corners list was left behind. signoff runs sampled rows at the typical corner unless they name
+their corners, so `make corners` ran 40 samples at tt and none at ff_1v95_85. The row names
+both corners again.
