@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from .measure import loop_figures, print_figures, read_plot, require_finite, vector
-from .model_bench import ROOT, BenchError, _ngspice, nodesets
+from .model_bench import ROOT, BenchError, _ngspice, loop_gain_lines, nodesets
 
 MARGIN = 0.15
 COARSE = 0.05
@@ -25,10 +25,7 @@ LOOP_NODESETS = ".nodeset v(out)={vdd/2} v(inn)={vdd/2} v(inp)={vdd/2}"
 
 # Each sweep costs an operating point, and its frequencies cost little beside it, so one sweep
 # reads both the gain at 1 Hz and the crossing.
-SWEEPS = {
-    "thinned": [("full", "dec 25 1 3e8")],
-    "dense": [("full", "dec 50 1 1e9")],
-}
+SWEEPS = {"thinned": "dec 25 1 3e8", "dense": "dec 50 1 1e9"}
 
 
 def coarse_grid(vdd):
@@ -77,15 +74,8 @@ def sweep_deck(header, netlist, name, levels, mode, start=None):
     lines += ["", ".control", "set num_threads=1", "set filetype=binary",
               "save out vprobe#branch"]
     for k, vcm in enumerate(levels):
-        lines += ["", f"* point {k}", f"alter @vsrc[dc] = {vcm:.6g}"]
-        for part, sweep in SWEEPS[mode]:
-            lines += ["alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0", f"ac {sweep}",
-                      "set voltage_run = $curplot", "alter @vprobe[acmag] = 0",
-                      "alter @iprobe[acmag] = 1", f"ac {sweep}",
-                      "let vx1 = {$voltage_run}.v(out)", "let ip1 = {$voltage_run}.i(vprobe)",
-                      "let vx2 = v(out)", "let ip2 = i(vprobe)",
-                      "let loop = -1/(1 - 1/(2*(ip1*vx2 - vx1*ip2) + vx1 + ip2))",
-                      f"write {name}_{k}_{part}.raw loop"]
+        lines += ["", f"* point {k}", f"alter @vsrc[dc] = {vcm:.6g}",
+                  *loop_gain_lines(SWEEPS[mode], f"{name}_{k}.raw")]
         # each point leaves its plots behind, so they are dropped to bound the memory
         lines += ["destroy all"]
     lines += ["", f"echo cmr: {name} done", ".endc", ".end", ""]
@@ -93,12 +83,9 @@ def sweep_deck(header, netlist, name, levels, mode, start=None):
 
 
 def point_figures(folder, name, k):
-    """(gain_db, pm_deg, ugf_hz) of one point from its raw files."""
-    def loop(part):
-        plot = read_plot(os.path.join(folder, f"{name}_{k}_{part}.raw"))
-        return np.real(vector(plot, "frequency")), vector(plot, "loop")
-
-    gain, ugf, pm = loop_figures(*loop("full"))
+    """(gain_db, pm_deg, ugf_hz) of one point from its raw file."""
+    plot = read_plot(os.path.join(folder, f"{name}_{k}.raw"))
+    gain, ugf, pm = loop_figures(np.real(vector(plot, "frequency")), vector(plot, "loop"))
     return gain, pm, ugf
 
 

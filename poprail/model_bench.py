@@ -143,6 +143,18 @@ def _loop_levels(vdd):
     return {**_levels(vdd), "low": END_INSET, "high": vdd - END_INSET}
 
 
+def loop_gain_lines(sweep, raw):
+    """Control lines for Tian's loop gain at the probe: an ac sweep with voltage and then with
+    current injection, the loop written to `raw`."""
+    return ["alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0", f"ac {sweep}",
+            "set voltage_run = $curplot", "alter @vprobe[acmag] = 0",
+            "alter @iprobe[acmag] = 1", f"ac {sweep}",
+            "let vx1 = {$voltage_run}.v(out)", "let ip1 = {$voltage_run}.i(vprobe)",
+            "let vx2 = v(out)", "let ip2 = i(vprobe)",
+            "let loop = -1/(1 - 1/(2*(ip1*vx2 - vx1*ip2) + vx1 + ip2))",
+            f"write {raw} loop"]
+
+
 def _head(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}",
             f".include {ROOT}/benches/model.inc", "", ".control", "set num_threads=1",
@@ -190,13 +202,8 @@ def parameter_deck(header, netlist, vdd, found):
     # loop gain at each level, Tian's two injections
     for level, v in _loop_levels(vdd).items():
         lines += ["", f"* loop gain, {level}", f"alter vsrc dc = {v:.6g}",
-                  "alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0", "ac dec 50 1 1g",
-                  "set voltage_run = $curplot", "alter @vprobe[acmag] = 0",
-                  "alter @iprobe[acmag] = 1", "ac dec 50 1 1g",
-                  "let vx1 = {$voltage_run}.v(out)", "let ip1 = {$voltage_run}.i(vprobe)",
-                  "let vx2 = v(out)", "let ip2 = i(vprobe)",
-                  "let loop = -1/(1 - 1/(2*(ip1*vx2 - vx1*ip2) + vx1 + ip2))",
-                  f"write loop_{level}.raw loop", "alter @iprobe[acmag] = 0"]
+                  *loop_gain_lines("dec 50 1 1g", f"loop_{level}.raw"),
+                  "alter @iprobe[acmag] = 0"]
 
     # short slewing run: the rise ends at the high level and the fall at the low one
     lines += ["", "* slewing", f"alter vsrc dc = {levels['fall']:.6g}",

@@ -33,15 +33,11 @@ def write_complex(path, freq, loop):
 
 
 def write_point(folder, name, k, mode, a0, gbw_hz, p2_hz):
-    for part, sweep in cmr_bench.SWEEPS[mode]:
-        words = sweep.split()
-        if words[0] == "lin":
-            freq = np.array([float(words[2])])
-        else:
-            start, stop = float(words[2]), float(words[3])
-            freq = np.logspace(math.log10(start), math.log10(stop),
-                               round(int(words[1]) * math.log10(stop / start)) + 1)
-        write_complex(folder / f"{name}_{k}_{part}.raw", freq, two_pole(freq, a0, gbw_hz, p2_hz))
+    words = cmr_bench.SWEEPS[mode].split()
+    start, stop = float(words[2]), float(words[3])
+    freq = np.logspace(math.log10(start), math.log10(stop),
+                       round(int(words[1]) * math.log10(stop / start)) + 1)
+    write_complex(folder / f"{name}_{k}.raw", freq, two_pole(freq, a0, gbw_hz, p2_hz))
 
 
 # grid and refinement
@@ -121,7 +117,7 @@ def test_point_figures_of_a_two_pole_loop(tmp_path, mode):
 def test_point_figures_missing_or_garbled(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         cmr_bench.point_figures(str(tmp_path), "coarse", 0)
-    raw = tmp_path / "coarse_0_full.raw"
+    raw = tmp_path / "coarse_0.raw"
     write_point(tmp_path, "coarse", 0, "thinned", 1e4, 20e6, 60e6)
     raw.write_bytes(raw.read_bytes()[:-64])
     with pytest.raises(ValueError, match="truncated"):
@@ -133,7 +129,7 @@ def test_sweep_deck_runs():
                                    "start.inc")
     assert ".include start.inc" in thinned
     assert thinned.count("ac dec 25 1 3e8") == 4
-    assert "alter @vsrc[dc] = 0.22" in thinned and "write fine_1_full.raw loop" in thinned
+    assert "alter @vsrc[dc] = 0.22" in thinned and "write fine_1.raw loop" in thinned
     assert thinned.rstrip().endswith(".end") and "echo cmr: fine done" in thinned
     dense = cmr_bench.sweep_deck("h.spice", "n.spice", "coarse", [0.15], "dense")
     assert "start.inc" not in dense and dense.count("ac dec 50 1 1e9") == 2
