@@ -360,8 +360,9 @@ the switches). Figures are from the runs named in the section above.
        takes its offset from one operating point and its loop from one sweep per injection at
        25 points a decade, the common-mode bench does the same at each point, and the
        power-down output currents are operating points.
-     - .ci/run on clean clones at commits 6171237 and 9f50c87: 29.6 and 30.3 minutes on 8
-       cores (212 CPU-minutes each), against 26 minutes before the change. The 20 minutes are missed. The mismatch samples
+     - .ci/run on clean clones at commits 6171237, 9f50c87 and 7e2740f: 29.6, 30.3 and 27.0
+       minutes on 8 cores (212, 212 and 196 CPU-minutes), against 26 minutes before the
+       change. The 20 minutes are missed. The mismatch samples
        took about 55 CPU-minutes, the model bench 53 and the common-mode sweeps 36.
    * - S6
      - At ff the P handover sits near 1.55 to 1.71 V, outside a fixed 10 mV window.

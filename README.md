@@ -108,9 +108,10 @@ the supply, temperature and passive crossings (doc/crossings.md), and `make corn
 mismatch samples at tt and ff_1v95_85 (doc/datasheet.md), both outside CI.
 `make plots` draws the datasheet's curves into doc/ from the run folders of the last
 `signoff run signoff/poprail.toml`, outside CI.
-`make test` is what CI runs (.ci/run). On clean clones with an empty HOME, .ci/run took 29.6
-and 30.3 minutes on 8 cores (212 CPU-minutes each) at commits 6171237 and 9f50c87, against 26
-minutes (167 CPU-minutes) at d6ae52c before the end steps and the gm-equalized stage. That misses the 20 minutes that the
+`make test` is what CI runs (.ci/run). On clean clones with an empty HOME, .ci/run took 29.6,
+30.3 and 27.0 minutes on 8 cores (212, 212 and 196 CPU-minutes) at commits 6171237, 9f50c87
+and 7e2740f, against 26 minutes (167 CPU-minutes) at d6ae52c before the end steps and the
+gm-equalized stage. That misses the 20 minutes that the
 plan leaves the 1.8 V core. Every ngspice run of the extracted core spends about a CPU-minute
 loading its 1,333 fingers, and a run of signoff/poprail.toml makes about 130 of them, so the
 80 mismatch samples, the model bench (about 13 CPU-minutes a corner) and the common-mode sweeps
