@@ -295,6 +295,12 @@ same commit, unless the row names another run.
      - None in the circuit. The datasheet gives the current of OUT in power-down at every
        corner with OUT held at 0.15 V and at VDD - 0.15 V.
      - Rows iout_pd_low and iout_pd_high (bench wake, recorded): 0.026 and 0.007 uA at tt with OUT at 0.15 V and at VDD - 0.15 V, below 0.0001 uA at both ss corners, 4.02 and 1.19 uA at ff_1v95_85.
+   * - R6.4
+     - The crossings paired slow devices with 1.7 V only. At ss, 1.95 V, 85 C with R and C
+       high the top end step rises in 147.3 ns.
+     - minor
+     - Crossings added, circuit unchanged.
+     - ``make crossings`` on 75d2c47 (doc/crossings.md): 147.3 ns.
 
 Review of the gm-equalized stage
 --------------------------------
