@@ -300,7 +300,7 @@ same commit, unless the row names another run.
        high the top end step rises in 147.3 ns.
      - minor
      - Crossings added, circuit unchanged.
-     - ``make crossings`` on 75d2c47 (doc/crossings.md): 147.3 ns.
+     - ``make crossings`` on 75d2c47, extracted core (doc/crossings.md): 147.3 ns.
 
 Review of the gm-equalized stage
 --------------------------------

@@ -68,7 +68,8 @@ summing-stage cascodes are cut off briefly while slewing, as at the corners of
 signoff/poprail.toml, for the causes given there.
 
 The slowest crossing is ss, 1.95 V, 85 C with R and C high. There the rising top end step
-(VDD - 0.65 to VDD - 0.15 V) settles in 147.3 ns, only 2.7 ns inside the 150 ns limit. OUT
-overshoots by 0.6 % of the step and is still 2 mV high 100 ns after the edge. Every other
-end step settles within 124.7 ns, and every edge slews at 14.8 V/us or more. This end step and
-the top-branch headroom at ff, 1.7 V, 85 C (50.7 mV against 50 mV) are the thinnest margins met.
+(VDD - 0.65 to VDD - 0.15 V) settles in 147.3 ns, only 2.7 ns inside the 150 ns limit. In the
+waveform of that run OUT overshoots by 0.6 % of the step and is still 2 mV high 100 ns after the
+edge. Every other end step settles within 124.7 ns, and every edge slews at 14.8 V/us or more.
+This end step and the top-branch headroom at ff, 1.7 V, 85 C (50.7 mV against 50 mV) are the
+thinnest margins met.

@@ -163,12 +163,13 @@ on this commit). Every sample holds at both: sigma(Vos) is 2.90 mV at tt and 2.8
 ff_1v95_85, the largest offset 7.8 mV, and the least phase margin 79.8 and 73.1 deg.
 
 The crossings that the supply, temperature and passive ranges also allow were run once outside
-CI with `make crossings` on commit 75d2c47 (doc/crossings.md). The least phase margin there is
-70.7 deg (ss, 1.7 V, 85 C, low R and C), the longest mid-supply settling 68.8 ns and the least
-gain 83.3 dB. The slowest crossing is ss, 1.95 V, 85 C with R and C high, where the rising step
-from VDD - 0.65 to VDD - 0.15 V settles in 147.3 ns, 2.7 ns inside the limit. The mid-supply
-slew-rate match at fs, 1.7 V, -40 C with low R and C is 12.1 % against 10 %, and the end steps
-are 17.5 to 34.5 % apart at every crossing. Both stay listed in signoff/pending.
+CI with `make crossings` on commit 75d2c47, on the extracted core (doc/crossings.md). The least
+phase margin there is 70.7 deg (ss, 1.7 V, 85 C, low R and C), the longest mid-supply settling
+68.8 ns and the least gain 83.3 dB. The slowest crossing is ss, 1.95 V, 85 C with R and C high,
+where the rising step from VDD - 0.65 to VDD - 0.15 V settles in 147.3 ns, 2.7 ns inside the
+limit. The mid-supply slew-rate match at fs, 1.7 V, -40 C with low R and C is 12.1 % against
+10 %, and the end steps are 17.5 to 34.5 % apart at every crossing. Both stay listed in
+signoff/pending.
 
 ## Settling and error model
 
